@@ -1,0 +1,3 @@
+* bitcell hold fixture
+Vdd vdd 0 {vdd}
+Xcell bl blb wl vdd vdd 0 bitcell

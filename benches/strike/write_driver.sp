@@ -1,0 +1,3 @@
+* write driver hold fixture
+Vdd vdd 0 {vdd}
+Xdriver d dle wen bl blb vdd 0 write_driver

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of the macro was given, with the requirements alone, to reviewers who had no part in it. They worked
+concrete cases through it by hand and reported only faults that they could show. The table keeps each finding, how
+serious it is, what was changed, and the bench or run that covers it. A second reading of the plan added the cases
+R13 to R17. Where a part is not built yet, the last column says so, and the case stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Writing the inverse at ss, -40 C, 1.08 V with high rhigh. The far node stays low until the gate behind the
+       forced node passes the switch point, about one time constant, and its own gate then needs about 2.1 more to
+       reach 90%. Completion takes 3.1 time constants, not 2.3, so 8.8 ns against 8 ns.
+     - serious
+     - Write completion is budgeted as 3.1 time constants with the resistor's own end capacitance, and R follows the
+       kit's formula. The first cut takes about 1 ns at typical.
+     - write bench (row write_time) at ss; the resistor sweep is not built yet
+   * - R2
+     - A resistor chosen where the 125 C write time meets 8 ns is 1.46 times higher at -40 C, so the write takes
+       about 10.9 ns.
+     - serious
+     - Critical charge at 125 C and write time at -40 C are printed in one table.
+     - resistor sweep, not built yet
+   * - R3
+     - At tt, 1.2 V and 50 MHz with every bit flipping, each pull-up fights the write for about two time constants,
+       about 0.24 pJ a bit, so 175 to 220 uW against 150 uW.
+     - serious
+     - The written row's cell supply drops to a weak, current-limited header. D is held in hardened latches in the
+       write drivers. The power bench flips every bit on every write.
+     - power bench (row average_power)
+   * - R4
+     - At ff, 125 C, 1.32 V, 22 kit flip-flops and minimum-length cells exceed the 2 uA standby limit.
+     - serious
+     - Six kit flip-flops only. The cell's pull-up takes a 0.3 um gate after one cell and one flip-flop were
+       measured at this corner.
+     - standby bench (row standby_current); cell_leakage bench, figures in the design notes
+   * - R5
+     - At sf, -40 C, 1.08 V a mismatch sample whose forced node settles 50 mV below the switch point passes its point
+       of no return after the wordline has closed, although its DC write margin is positive.
+     - serious
+     - The write margin is a transient with 40 samples at sf, -40 C, in which every sample must pass its point of
+       no return before the wordline closes.
+     - write_margin bench (own row write_margin)
+   * - R6
+     - At fs, 125 C, 1.08 V the output latch and the data flip-flops hold only a few fC, and a strike on an
+       address register during a write puts the data into another word.
+     - serious
+     - Every latch of the column has rhigh in its feedback and is struck by the qcrit bench. The six control
+       registers remain kit cells (see R13).
+     - qcrit bench (rows qcrit, qcrit_double_exponential); the datasheet table is not built yet
+   * - R7
+     - The kit's fs corner skews the pMOS only half-way, so ss MOS with bcs rhigh at 125 C, 1.08 V gives about 18 fC
+       where fs gave 20.6 fC.
+     - serious
+     - The pull-up is sized at that crossing (47.6 uA at ss, 125 C, 1.08 V).
+     - pullup_current bench; the crossing run of the qcrit bench is listed as pending
+   * - R8
+     - The double-exponential pulse needs picocoulombs at ss, 125 C, beyond what fixed steps of 0.1 fC can bracket.
+     - serious
+     - Bisection on the logarithm of charge to 1%, a doubling upper bracket to a stated cap, and the two pulse
+       shapes as separate figures.
+     - tests of the critical-charge tool
+   * - R9
+     - A strike switch that opens slowly adds 0.6 fC each picosecond on a 10 fF node.
+     - minor
+     - The switch opens abruptly and the figure is the measured integral of the deposition current.
+     - known-capacitor test of the critical-charge tool
+   * - R10
+     - The pattern bench needs about 58 CPU minutes a corner.
+     - serious
+     - Few slow delay stages, six flip-flops, only measured nodes saved, and a limit of 20 CPU minutes.
+     - pattern bench, which prints its CPU time
+   * - R11
+     - With SAE low the isolation devices pass a written bitline's 0 V to the output latch, so Q takes the write
+       data. An ungated SAE also fires on idle cycles.
+     - minor
+     - SAE fires on reads only, and the output latch is written only through SAE-enabled devices.
+     - pattern bench, which counts a read bit only while Q holds it through the following writes and idle cycle
+   * - R12
+     - The kit flip-flop's clock-to-Q is about 0.6 ns at the slow corner, so the read budget was 3.2 ns against the
+       3 ns stretch.
+     - minor
+     - The budget was split again to 2.9 ns.
+     - access bench (row read_access_stretch)

@@ -1,0 +1,2 @@
+* project subcircuits for hand runs
+.include ../../../cells/bitcell.sp

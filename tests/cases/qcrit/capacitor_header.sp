@@ -1,0 +1,3 @@
+* kit-free header
+.temp 25
+.param vdd=1.2

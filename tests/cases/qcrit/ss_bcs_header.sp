@@ -1,0 +1,6 @@
+* slow MOS with low rhigh, crossing corner header for hand runs
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.temp 125
+.param vdd=1.08

@@ -1,0 +1,102 @@
+"""Bench stimuli and the read-back check."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import pattern  # noqa: E402
+
+VDD = 1.2
+
+
+def perfect_samples(cycles):
+    """Q at the end of every cycle, as a working macro gives it."""
+    samples, q = {}, [None] * pattern.BITS
+    memory = {}
+    for number, cycle in enumerate(cycles):
+        if cycle.kind == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            q = [memory[cycle.address] >> bit & 1 for bit in range(pattern.BITS)]
+        samples[number] = list(q)
+    return samples
+
+
+def write_samples(path, samples):
+    lines = ["time " + " ".join(f"v(q{bit})" for bit in range(pattern.BITS))]
+    for number, bits in samples.items():
+        time = pattern.edge(number + 1) - 1e-9
+        lines.append(f"{time:.6e} " + " ".join(f"{(VDD if bit else 0.0) if bit is not None else 0.6:.4e}" for bit in bits))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pattern_has_every_word_both_ways():
+    cycles = pattern.pattern_cycles()
+    reads = pattern.expected_reads(cycles)
+    print(f"{len(cycles)} cycles, {len(reads)} reads")
+    assert len(reads) == 32
+    assert {(number, data) for number, data in reads[:16]} != {(number, data) for number, data in reads[16:]}
+    for (_, first), (_, second) in zip(reads[:16], reads[16:]):
+        assert first ^ second == 0xFFFF
+    assert pattern.checkerboard(0) ^ pattern.checkerboard(1) == 0xFFFF
+
+
+def test_perfect_run_counts_512_bits(tmp_path):
+    cycles = pattern.pattern_cycles()
+    write_samples(tmp_path / "q.txt", perfect_samples(cycles))
+    figures = pattern.check(cycles, pattern.read_samples(tmp_path / "q.txt", VDD))
+    assert figures == {"bits_correct": 512, "read_errors": 0, "q_hold_errors": 0, "reads": 32}
+
+
+def test_one_wrong_bit_and_one_lost_hold(tmp_path):
+    cycles = pattern.pattern_cycles()
+    samples = perfect_samples(cycles)
+    first_read = pattern.expected_reads(cycles)[0][0]
+    samples[first_read][3] ^= 1
+    last_read = pattern.expected_reads(cycles)[15][0]
+    samples[last_read + 5][0] ^= 1
+    write_samples(tmp_path / "q.txt", samples)
+    figures = pattern.check(cycles, pattern.read_samples(tmp_path / "q.txt", VDD))
+    print(figures)
+    assert figures["bits_correct"] == 510
+    assert figures["read_errors"] == 1 and figures["q_hold_errors"] == 1
+
+
+def test_undecided_level_is_wrong(tmp_path):
+    cycles = pattern.pattern_cycles()
+    samples = perfect_samples(cycles)
+    samples[pattern.expected_reads(cycles)[4][0]][7] = None
+    write_samples(tmp_path / "q.txt", samples)
+    assert pattern.check(cycles, pattern.read_samples(tmp_path / "q.txt", VDD))["bits_correct"] == 511
+
+
+def test_missing_cycle_and_garbled_file_fail(tmp_path):
+    cycles = pattern.pattern_cycles()
+    samples = perfect_samples(cycles)
+    del samples[pattern.expected_reads(cycles)[2][0]]
+    write_samples(tmp_path / "q.txt", samples)
+    with pytest.raises(ValueError):
+        pattern.check(cycles, pattern.read_samples(tmp_path / "q.txt", VDD))
+    (tmp_path / "bad.txt").write_text("time v(q0)\n1e-9 1.2\n")
+    with pytest.raises(ValueError):
+        pattern.read_samples(tmp_path / "bad.txt", VDD)
+
+
+def test_stimulus_edges_follow_the_clock():
+    text = pattern.stimulus(pattern.access_cycles())
+    clock = next(line for line in text.split("\n") if line.startswith("VCLK"))
+    assert "2.1000e-08 0 2.1100e-08 {vdd}" in clock
+    assert text.strip().endswith(f".param tstop={pattern.edge(6):.4e}")
+
+
+def test_analysis_time_is_read_in_minutes():
+    assert pattern.analysis_minutes("x\nTotal analysis time (seconds) = 90.0\n") == 1.5
+    with pytest.raises(ValueError):
+        pattern.analysis_minutes("Total elapsed time (seconds) = 90.0\n")
+
+
+def test_data_bus_holds_through_reads():
+    cycles = [pattern.Cycle(1, 1, 0, 0x1234), pattern.Cycle(1, 0, 0), pattern.Cycle(), pattern.Cycle(1, 1, 1, 0xFFFF)]
+    assert pattern.held_data(cycles) == [0x1234, 0x1234, 0x1234, 0xFFFF]
