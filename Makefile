@@ -6,12 +6,12 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all build ctrl stimuli generated test signoff check pattern measure clean
+.PHONY: all build ctrl decoder stimuli generated test signoff check pattern measure clean
 
 all: check
 
 # regenerate the committed netlist and stimuli from their sources
-build: ctrl stimuli
+build: ctrl decoder stimuli
 
 ctrl: cells/dawra_ctrl.sp
 
@@ -21,13 +21,16 @@ cells/dawra_ctrl.sp: rtl/dawra_ctrl.sv tools/ctrl_synth.ys tools/verilog_to_spic
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -s tools/ctrl_synth.ys
 	python3 tools/verilog_to_spice.py build/ctrl/dawra_ctrl.v $(KIT_SPICE) $@
 
+decoder: tools/row_decoder.py
+	python3 tools/row_decoder.py
+
 stimuli: tools/pattern.py
 	mkdir -p benches/stimuli
 	python3 tools/pattern.py stimuli benches/stimuli
 
 # fail when a committed generated file differs from a fresh build
 generated: build
-	git diff --exit-code -- cells/dawra_ctrl.sp benches/stimuli
+	git diff --exit-code -- cells/dawra_ctrl.sp cells/row_decoder.sp benches/row_decoder.sp benches/row_decoder_leakage.sp benches/stimuli
 
 test:
 	python3 -m pytest -q tests
@@ -50,6 +53,9 @@ measure:
 	signoff sim signoff/dawra.toml cell_leakage --corner ff
 	signoff sim signoff/dawra.toml pullup_current --corner ss --at temp=125
 	signoff sim signoff/dawra.toml column_cpu --corner tt
+
+qcrit-registers:
+	signoff sim signoff/dawra.toml qcrit_registers --corner tt
 
 clean:
 	rm -rf build

@@ -90,3 +90,39 @@ R13 to R17. Where a part is not built yet, the last column says so, and the case
      - minor
      - The budget was split again to 2.9 ns.
      - access bench (row read_access_stretch)
+   * - R13
+     - A read of word 3 is under way when a strike of a few fC flips the kit flip-flop that holds WE. The timing
+       block then enables the write drivers, and D overwrites up to 16 bits. A strike on an address register during
+       a write puts the data into a second word. The qcrit rows strike only the column, so they pass.
+     - serious
+     - Not fixed in the first cut. The registers' own critical charge is measured by the qcrit_registers bench.
+       Hardening them with rhigh, or triplicating them, is open.
+     - open, on the pending list
+   * - R14
+     - RST_N falls 5 ns into a write of word 5. The cleared address selects row 0 while the wordline enable and the
+       write pulse still stand, so word 0 takes word 5's data although reset must leave the array as it is.
+     - serious
+     - RST_N forces WL_EN low at the last gate of the timing block, ahead of the cleared address.
+     - reset bench (own row reset_write), which reads word 0 back after such a reset
+   * - R15
+     - The write bench had one cell on the selected row, so the weak header fed it alone and the row supply hardly
+       dropped. With all 16 bits flipping the row supply collapses and the write exceeds 8 ns. The wordline, SAE and
+       PCH_N also lacked the load of 15 columns.
+     - serious
+     - The access and write benches run the whole macro, and each write flips all 16 bits of the word.
+     - access and write benches (rows read_access, write_time)
+   * - R16
+     - Word 5 is written with 0000 and D changes to FFFF soon after the edge. When the clock falls the data latches
+       open at once, while the wordline closes only after its delay, so word 5 takes FFFF at ss MOS with bcs rhigh.
+     - serious
+     - The data latches and precharge wait for the second tap of the delay chain, after the wordline has closed and
+       the write drivers are off. The pattern bench changes D 1 ns after every rising edge.
+     - pattern bench; the run at the crossing of ss MOS with bcs rhigh is not built yet, on the pending list
+   * - R17
+     - The resistor is shortened after the model's table was written, and critical charge at fs falls from 30 to
+       22 fC. The model still takes 30 fC and ignores a 25 fC strike that upsets the real cell, and a stale write time
+       lets a too-short clock high time pass.
+     - serious
+     - The model must take its figures from the block benches of the same CI run at the same corner, and the run
+       must fail when the committed table differs from them by more than a stated tolerance.
+     - model not built yet, on the pending list

@@ -125,20 +125,20 @@ def flipflop_targets():
         # D sets net6 to its inverse through the master transmission gate
         d_for_net6 = "0" if high else "{vdd}"
         d_for_net4 = "{vdd}" if high else "0"
-        rows.append(Target("dfrbp_1", "benches/strike/dfrbp.sp", "master_net6", state,
+        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "master_net6", state,
                            ("xff.net6",), ("xff.net4",),
                            CLOCK_LOW + (f"Vd d 0 {d_for_net6}",), "", MASTER_OPEN))
-        rows.append(Target("dfrbp_1", "benches/strike/dfrbp.sp", "master_net4", state,
+        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "master_net4", state,
                            ("xff.net4",), ("xff.net6",),
                            CLOCK_LOW + (f"Vd d 0 {d_for_net4}",), "", MASTER_OPEN))
 
         # Slave holds the value D would have clocked in
         d_for_net5 = "{vdd}" if high else "0"
         d_for_net2 = "0" if high else "{vdd}"
-        rows.append(Target("dfrbp_1", "benches/strike/dfrbp.sp", "slave_net5", state,
+        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "slave_net5", state,
                            ("xff.net5",), ("xff.net2",),
                            CLOCK_LOW + (f"Vd d 0 {d_for_net5}",)))
-        rows.append(Target("dfrbp_1", "benches/strike/dfrbp.sp", "slave_net2", state,
+        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "slave_net2", state,
                            ("xff.net2",), ("xff.net5",),
                            CLOCK_LOW + (f"Vd d 0 {d_for_net2}",)))
     return rows
@@ -452,7 +452,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Critical charge of storage nodes by ngspice strikes.")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="simulations run at once (default 1)")
     parser.add_argument("--block", action="append", help="strike only this block (repeatable)")
-    parser.add_argument("--flipflop", action="store_true", help="strike the kit sg13g2_dfrbp_1 instead")
+    parser.add_argument("--flipflop", action="store_true", help="strike the kit flip-flop of the control registers instead")
     parser.add_argument("--ngspice", default="ngspice", help="simulator command")
     parser.add_argument("-v", "--verbose", action="store_true", help="print every simulation")
     args = parser.parse_args(argv)
