@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 .PHONY: all build ctrl decoder stimuli generated test signoff check pattern measure clean
 

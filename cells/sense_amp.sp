@@ -37,11 +37,17 @@ XWP2 WP1 SN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 
 XWP3 OQ SAEB WP3 VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ as XWP1
 XWP4 WP3 SNB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ as XWP1
 
-* hardened output latch
-XOP1 OQ OQG VDD VDD sg13_lv_pmos w=0.9u l=0.3u as=0.27p ad=0.27p ps=2.4u pd=2.4u $ 45 uA restoring current at ss 125 C for 20 fC; long gate against leakage
-XON1 OQ OQG VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ least leakage at minimum length
-XOP2 OQB OQBG VDD VDD sg13_lv_pmos w=0.9u l=0.3u as=0.27p ad=0.27p ps=2.4u pd=2.4u $ as XOP1
-XON2 OQB OQBG VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ as XON1
+* hardened output latch, switched off while SAE writes it
+* Turn the storage inverters off while SAE is high, so the write stacks never fight them and a
+* read that changes Q costs only the charge of the storage nodes.
+XOP1 OQ OQG OP1 VDD sg13_lv_pmos w=0.9u l=0.3u as=0.27p ad=0.27p ps=2.4u pd=2.4u $ 45 uA restoring current at ss 125 C for 20 fC; long gate against leakage
+XOPE1 OP1 SAE VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u $ wide so that the stack keeps nearly all of that current
+XON1 OQ OQG ON1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ least leakage at minimum length
+XONE1 ON1 SAEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XOP2 OQB OQBG OP2 VDD sg13_lv_pmos w=0.9u l=0.3u as=0.27p ad=0.27p ps=2.4u pd=2.4u $ as XOP1
+XOPE2 OP2 SAE VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u
+XON2 OQB OQBG ON2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ as XON1
+XONE2 ON2 SAEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XR1 OQB OQG VSS rhigh w=0.5e-6 l=48e-6 $ tau near 1 ns at typical with the gate and resistor end capacitance
 XR2 OQ OQBG VSS rhigh w=0.5e-6 l=48e-6 $ as XR1
 

@@ -71,6 +71,18 @@ Data latch fighting its own inputs
    the timing block, 34 uW in the decoder and headers and 8 uW in the control registers. The next steps are a
    shorter wordline on reads, so that the bitlines split by less, and smaller loads on SAE and DLE.
 
+Power attempts
+   Three attempts at average power are recorded. The first, above, took it from 306 to 254 uW. The second gated the
+   sense amplifier's loser detectors with SAE, on the guess that a write holds their inputs near a threshold voltage
+   and lets them conduct. Power fell only to 250 uW while read access at ss and 125 C rose from 3.38 to 3.56 ns, so
+   the change was taken back. A supply split of the columns then gave 61 uW in precharge, 32 uW in the write drivers
+   and 70 uW in the sense amplifiers, whose output latch fought its write stacks for about a time constant on every
+   read that changed Q. The third attempt switches the output latch's storage inverters off while SAE is high, as in
+   the data latch. Power fell to 220 uW (``signoff sim signoff/dawra.toml power --corner tt``), and read access at
+   ss and 125 C became 3.54 ns, because SAE now also drives the enable devices. The row stays on the pending list
+   with 220 uW. What remains is mostly the bitlines (read swing of 0.3 to 0.4 V at SAE and more before the wordline
+   closes), the timing block's 50 uW and the write fight through the weak header.
+
 Standby current over the limit
    The standby bench gives 3.77 uA at ff, 125 C and 1.32 V against 2 uA. The cells take 1.62 uA and the flip-flops
    0.60 uA of it, so the limit cannot be met by the periphery alone. The sense amplifier leaks about 35 nA and the
@@ -80,6 +92,11 @@ Strike fixture without its kit cell
    The strike fixture of the sense amplifier loaded the kit's cell library by name, which exists only in a hand run.
    Under sign-off ngspice stopped. The kit flip-flop is now listed among the cells of the strike bench, so sign-off
    supplies it.
+
+Reset bench stopping at the slow corner
+   With a 20 ns print step, and so a 20 ns ceiling on the time step, the reset bench stopped at ss with a time step
+   too small in the clock buffer of the bench. A 1 ns ceiling given as a fourth argument stopped it at another node.
+   The bench now prints every 1 ns, which ran at ss and tt, and the check takes the last sample of each cycle.
 
 Write margin bench flipping its own cell
    The write margin bench first set the cell's gate nodes to the levels of the opposite state, so the cell flipped
