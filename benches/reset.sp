@@ -10,8 +10,7 @@ DAWRA reset asserted during a write, whole macro
 .param vdd=1.2
 
 * read word 0 back after a reset that cut a write of word 5
-* Keep the time step at 1 ns, because larger steps stop the slow corner with a time step too small.
-.tran 1n {tstop}
+.tran 20n {tstop}
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run

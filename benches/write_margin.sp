@@ -17,8 +17,6 @@ DAWRA write margin, every sample past its point of no return before the wordline
 
 .include column_rig.sp
 
-* start from the opposite state so both writes flip the cell
-.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qbg)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell0.qg)={vdd}
 
 * write ones, then zeros, into word 0
 .tran 0.5n {tstop}

@@ -93,10 +93,12 @@ Strike fixture without its kit cell
    Under sign-off ngspice stopped. The kit flip-flop is now listed among the cells of the strike bench, so sign-off
    supplies it.
 
-Reset bench stopping at the slow corner
-   With a 20 ns print step, and so a 20 ns ceiling on the time step, the reset bench stopped at ss with a time step
-   too small in the clock buffer of the bench. A 1 ns ceiling given as a fourth argument stopped it at another node.
-   The bench now prints every 1 ns, which ran at ss and tt, and the check takes the last sample of each cycle.
+Macro benches stopping with a time step too small
+   The reset bench at ss, then the pattern bench at ss and the reset bench at ff, stopped with a time step too
+   small, each at a kit buffer of the bench within the first 40 ns. A smaller time step moved the failure to another
+   corner. The cause was the operating point, which left all 256 cells and the 32 latches of the column metastable at
+   the same voltage (0.574 V at ss), so their joint fall in the first cycles strained the solver. Every macro and
+   column bench now starts each cell and latch holding 0 through .ic cards that the stimulus generator writes.
 
 Write margin bench flipping its own cell
    The write margin bench first set the cell's gate nodes to the levels of the opposite state, so the cell flipped

@@ -66,6 +66,7 @@ def standby_cycles(word=3):
 
 
 STANDBY_TAIL = 200e-9
+COLUMN_BENCHES = ("column_cpu", "write_margin")
 RESET_DELAY = 5e-9
 RESET_LENGTH = 3e-9
 
@@ -127,8 +128,25 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def stimulus(cycles, tail=0.0, reset_cycle=None):
+def initial_state(columns):
+    """Every cell and latch holding 0 at the start, as .ic cards for the given column instances."""
+    cards = []
+    for column in columns:
+        nodes = [f"v({column}.xcell{row}.{node})" for row in range(WORDS) for node in ("q", "qbg")]
+        nodes += [f"v({column}.xwd.lq)", f"v({column}.xwd.lqbg)", f"v({column}.xsa.oq)", f"v({column}.xsa.oqbg)"]
+        highs = [f"v({column}.xcell{row}.{node})" for row in range(WORDS) for node in ("qb", "qg")]
+        highs += [f"v({column}.xwd.lqb)", f"v({column}.xwd.lqg)", f"v({column}.xsa.oqb)", f"v({column}.xsa.oqg)"]
+        cards.append(".ic " + " ".join(f"{node}=0" for node in nodes))
+        cards.append(".ic " + " ".join(f"{node}={{vdd}}" for node in highs))
+    return cards
+
+
+def stimulus(cycles, tail=0.0, reset_cycle=None, columns=None):
     lines = [GENERATED, f"* {len(cycles)} cycles: " + " ".join(cycle.kind[0] for cycle in cycles), ""]
+    # Start every cell from a written state, because an operating point leaves all 256 cells
+    # metastable at the same voltage, and their joint fall has stopped ngspice at the slow corner.
+    lines += initial_state(columns if columns is not None else [f"xdut.xcol{column}" for column in range(BITS)])
+    lines.append("")
     clock = [(0.0, "0")]
     for number in range(len(cycles)):
         clock += [(edge(number), "{vdd}"), (edge(number) + PERIOD / 2, "0")]
@@ -233,7 +251,8 @@ def main():
         for name, make in BENCHES.items():
             path = Path(args.folder) / f"{name}_stimulus.sp"
             tail = STANDBY_TAIL if name == "standby" else 0.0
-            path.write_text(stimulus(make(), tail=tail, reset_cycle=RESET_CYCLE if name == "reset" else None))
+            columns = ["xcol"] if name in COLUMN_BENCHES else None
+            path.write_text(stimulus(make(), tail, RESET_CYCLE if name == "reset" else None, columns))
             print(f"pattern: wrote {path}")
         return
     if args.action == "cputime":

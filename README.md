@@ -13,21 +13,19 @@ sg13_lv devices and the kit's rhigh, and the control registers are kit flip-flop
 ## Block diagram
 
 ```
-   CLK CE WE A[3:0] RST_N                                   D[15:0]        Q[15:0]
-     |    |  |   |    |                                        |              ^
-  +--v----v--v---v----v--+   CE, WE    +-----------------+     |              |
-  | control registers    |------------>| timing          |     |              |
-  | 6 kit flip-flops     |             | PCH_N DLE WEN   |     |              |
-  +----------+-----------+             | WL_EN SAE       |     |              |
-             | A, WE                   +----+-------+----+     |              |
-  +----------v-----------+   WL_EN          |       | PCH_N DLE WEN SAE       |
-  | row decoder          |<-----------------+       v                        |
-  | wordline drivers     |   WL[15:0]     +---------------------------------+-+
-  | row supply headers   |--------------->| 16 columns, each:                  |
-  |                      |   VDDC[15:0]   |  16 hardened bitcells, precharge,  |
-  +----------------------+--------------->|  write driver with hardened latch, |
-                                          |  sense amplifier, hardened output  |
-                                          +------------------------------------+
+  CLK CE WE A[3:0] RST_N
+   |
+ +-v--------------------+  CE, WE      +---------------------+
+ | control registers    |------------->| timing              |
+ | 6 kit flip-flops     |              | PCH_N DLE WEN SAE   |
+ +----------+-----------+              +---+-------------+---+
+            | A, WE                        | WL_EN       | PCH_N DLE WEN SAE
+ +----------v-----------+<-----------------+             v
+ | row decoder          |  WL[15:0]     +------------------------------+
+ | wordline drivers     |-------------->| 16 columns, each with        |<-- D[15:0]
+ | row supply headers   |  VDDC[15:0]   | 16 hardened cells, precharge,|
+ +----------------------+-------------->| write driver, sense amp      |--> Q[15:0]
+                                        +------------------------------+
 ```
 
 ## Ports
