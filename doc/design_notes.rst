@@ -84,9 +84,9 @@ Power attempts
    closes), the timing block's 50 uW and the write fight through the weak header.
 
 Standby current over the limit
-   The standby bench gives 3.77 uA at ff, 125 C and 1.32 V against 2 uA. The cells take 1.62 uA and the flip-flops
-   0.60 uA of it, so the limit cannot be met by the periphery alone. The sense amplifier leaks about 35 nA and the
-   decoder about 185 nA. The row stays on the pending list.
+   The standby bench gives 3.73 uA at ff, 125 C and 1.32 V against 2 uA, in the CI run of ``signoff run``. The cells
+   take 1.62 uA of it and the flip-flops 0.60 uA, so the limit cannot be met by the periphery alone. The sense
+   amplifier leaks about 35 nA and the decoder about 185 nA. The row stays on the pending list.
 
 Strike fixture without its kit cell
    The strike fixture of the sense amplifier loaded the kit's cell library by name, which exists only in a hand run.

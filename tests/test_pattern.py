@@ -100,3 +100,11 @@ def test_analysis_time_is_read_in_minutes():
 def test_data_bus_holds_through_reads():
     cycles = [pattern.Cycle(1, 1, 0, 0x1234), pattern.Cycle(1, 0, 0), pattern.Cycle(), pattern.Cycle(1, 1, 1, 0xFFFF)]
     assert pattern.held_data(cycles) == [0x1234, 0x1234, 0x1234, 0xFFFF]
+
+
+def test_every_cell_and_latch_starts_written():
+    cards = pattern.initial_state(["xdut.xcol3"])
+    low, high = cards
+    assert low.count("=0") == 2 * pattern.WORDS + 4 and high.count("={vdd}") == 2 * pattern.WORDS + 4
+    assert "v(xdut.xcol3.xcell15.q)=0" in low and "v(xdut.xcol3.xcell15.qg)={vdd}" in high
+    assert len(pattern.initial_state([f"xdut.xcol{column}" for column in range(pattern.BITS)])) == 2 * pattern.BITS

@@ -55,7 +55,7 @@ def power_cycles(pairs=4, word=5):
 
 
 def access_cycles(word=9):
-    """Two writes and two reads that move every output both ways."""
+    """Writes that flip every bit, each followed by a read, so that every output moves both ways."""
     return [Cycle(1, 1, word, 0x0000), Cycle(1, 0, word), Cycle(1, 1, word, 0xFFFF), Cycle(1, 0, word),
             Cycle(1, 1, word, 0x0000), Cycle(1, 0, word)]
 

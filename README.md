@@ -43,33 +43,33 @@ sg13_lv devices and the kit's rhigh, and the control registers are kit flip-flop
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. All were printed by
-`signoff run signoff/dawra.toml` on the first cut on 2026-12-22 (the CI run), except where the last column names a
-`signoff sim` run. A row that is not met stands in `signoff/pending` with its reason.
+No block is drawn yet, so every figure below comes from the schematic. All were printed by the CI run of this
+version, `make check` with `signoff run signoff/dawra.toml` on 2026-12-22, which ended on `SIGNOFF OPEN`. A row that
+is not met stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 bits | tt | met |
-| function | at least 512 bits | 512 bits at every corner | all five | met |
-| qcrit | at least 20 fC | 54.5 fC | fs, 125 C | met |
-| qcrit_stretch | at least 40 fC | 54.5 fC | fs, 125 C | met (stretch) |
-| qcrit_double_exponential | at least 20 fC | 53.5 fC | fs, 125 C | met (stretch) |
-| read_access | at most 5 ns | 3.38 ns | ss, 1.08 V, 125 C | met |
-| read_access_stretch | at most 3 ns | 3.38 ns | ss, 1.08 V, 125 C | missed (stretch) |
-| write_time | at most 8 ns | 6.88 ns | ss, 1.08 V, -40 C | met |
-| read_snm | at least 100 mV | 158 mV | ff, 1.08 V, 125 C, 40 samples | met |
-| standby_current | at most 2 uA | 3.72 uA | ff, 1.32 V, 125 C | missed, pending |
-| average_power | at most 150 uW | 254 uW | tt | missed, pending |
-| model_agreement | at most 10% | none | | not built, pending |
-| logic and flow rows | | none | | not built, pending |
-| write_margin (own) | at least 0 ns | 5.42 ns | sf, -40 C, 40 samples | met |
-| sa_offset (own) | within 50 mV | 46.5 mV (mean plus 3 sigma) | tt, 40 samples | met |
-| hold_snm (own) | at least 150 mV | 378 mV | ff, 1.08 V, 125 C, 40 samples | met |
-| reset_write (own) | at least 16 bits | 16 bits | ss and tt (`signoff sim signoff/dawra.toml reset --corner ss,tt`) | met |
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 512 bits | 512 bits | tt | schematic | met |
+| function | at least 512 bits | 512 bits | every corner | schematic | met |
+| qcrit | at least 20 fC | 52.0 fC | fs, 125 C | schematic | met |
+| qcrit_stretch | at least 40 fC | 52.0 fC | fs, 125 C | schematic | met (stretch) |
+| qcrit_double_exponential | at least 20 fC | 50.4 fC | fs, 125 C | schematic | met (stretch) |
+| read_access | at most 5 ns | 3.54 ns | ss, 1.08 V, 125 C | schematic | met |
+| read_access_stretch | at most 3 ns | 3.54 ns | ss, 1.08 V, 125 C | schematic | missed (stretch) |
+| write_time | at most 8 ns | 6.88 ns | ss, 1.08 V, -40 C | schematic | met |
+| read_snm | at least 100 mV | 158 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
+| standby_current | at most 2 uA | 3.73 uA | ff, 1.32 V, 125 C | schematic | missed, pending |
+| average_power | at most 150 uW | 220 uW | tt | schematic | missed, pending |
+| model_agreement | at most 10% | none | | model | not built, pending |
+| logic and flow rows | | none | | | not built, pending |
+| write_margin (own) | at least 0 ns | 5.42 ns | sf, -40 C, 40 samples | schematic | met |
+| sa_offset (own) | within 50 mV | 44.0 mV (mean plus 3 sigma) | tt, 40 samples | schematic | met |
+| hold_snm (own) | at least 150 mV | 378 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
+| reset_write (own) | at least 16 bits | 16 bits | every corner | schematic | met |
 
-The pattern bench took 16.1 to 17.8 CPU minutes a corner in that run, inside the limit of 20. The critical charge
-of the six control registers, which are unhardened kit flip-flops, is 7.8 fC at fs and 125 C
-(`signoff sim signoff/dawra.toml qcrit_registers --corner fs`).
+The pattern bench took 16.1 to 17.9 CPU minutes a corner in that run, inside the limit of 20, and the whole CI run
+took about 25 minutes on 8 cores. The six control registers are unhardened kit flip-flops, and their slave latch
+upsets at 7.8 fC at fs and 125 C (`signoff sim signoff/dawra.toml qcrit_registers --corner fs`).
 
 ## Getting started
 
