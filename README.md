@@ -67,7 +67,7 @@ is not met stands in `signoff/pending` with its reason.
 | hold_snm (own) | at least 150 mV | 378 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
 | reset_write (own) | at least 16 bits | 16 bits | every corner | schematic | met |
 
-The pattern bench took 16.1 to 17.9 CPU minutes a corner in that run, inside the limit of 20, and the whole CI run
+The pattern bench took 16.2 to 18.2 CPU minutes a corner in that run, inside the limit of 20, and the whole CI run
 took about 25 minutes on 8 cores. The six control registers are unhardened kit flip-flops, and their slave latch
 upsets at 7.8 fC at fs and 125 C (`signoff sim signoff/dawra.toml qcrit_registers --corner fs`).
 
