@@ -17,7 +17,6 @@ DAWRA write margin, every sample past its point of no return before the wordline
 
 .include column_rig.sp
 
-
 * write ones, then zeros, into word 0
 .tran 0.5n {tstop}
 .save v(wl0) v(xcol.xcell0.qg) v(xcol.xcell0.qbg)

@@ -128,16 +128,18 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
+CELL_PAIRS = (("q", "qb"), ("qbg", "qg"))
+LATCH_PAIRS = (("xwd.lq", "xwd.lqb"), ("xwd.lqbg", "xwd.lqg"), ("xsa.oq", "xsa.oqb"), ("xsa.oqbg", "xsa.oqg"))
+
+
 def initial_state(columns):
     """Every cell and latch holding 0 at the start, as .ic cards for the given column instances."""
     cards = []
     for column in columns:
-        nodes = [f"v({column}.xcell{row}.{node})" for row in range(WORDS) for node in ("q", "qbg")]
-        nodes += [f"v({column}.xwd.lq)", f"v({column}.xwd.lqbg)", f"v({column}.xsa.oq)", f"v({column}.xsa.oqbg)"]
-        highs = [f"v({column}.xcell{row}.{node})" for row in range(WORDS) for node in ("qb", "qg")]
-        highs += [f"v({column}.xwd.lqb)", f"v({column}.xwd.lqg)", f"v({column}.xsa.oqb)", f"v({column}.xsa.oqg)"]
-        cards.append(".ic " + " ".join(f"{node}=0" for node in nodes))
-        cards.append(".ic " + " ".join(f"{node}={{vdd}}" for node in highs))
+        pairs = [(f"xcell{row}.{low}", f"xcell{row}.{high}") for row in range(WORDS) for low, high in CELL_PAIRS]
+        pairs += list(LATCH_PAIRS)
+        cards.append(".ic " + " ".join(f"v({column}.{low})=0" for low, _ in pairs))
+        cards.append(".ic " + " ".join(f"v({column}.{high})={{vdd}}" for _, high in pairs))
     return cards
 
 

@@ -56,7 +56,6 @@ class Target:
     same: tuple
     opposite: tuple
     hold: tuple
-    waiting: str = ""
     above_cap_reason: str = ""
 
     @property
@@ -127,10 +126,10 @@ def flipflop_targets():
         d_for_net4 = "{vdd}" if high else "0"
         rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "master_net6", state,
                            ("xff.net6",), ("xff.net4",),
-                           CLOCK_LOW + (f"Vd d 0 {d_for_net6}",), "", MASTER_OPEN))
+                           CLOCK_LOW + (f"Vd d 0 {d_for_net6}",), MASTER_OPEN))
         rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "master_net4", state,
                            ("xff.net4",), ("xff.net6",),
-                           CLOCK_LOW + (f"Vd d 0 {d_for_net4}",), "", MASTER_OPEN))
+                           CLOCK_LOW + (f"Vd d 0 {d_for_net4}",), MASTER_OPEN))
 
         # Slave holds the value D would have clocked in
         d_for_net5 = "{vdd}" if high else "0"
@@ -445,7 +444,7 @@ def select(args):
         if unknown:
             raise QcritError(f"unknown block(s) {', '.join(unknown)}; known: {', '.join(known)}")
         return [target for target in TARGETS if target.block in args.block]
-    return [target for target in TARGETS if not target.waiting]
+    return list(TARGETS)
 
 
 def main(argv=None):
@@ -464,10 +463,6 @@ def main(argv=None):
             raise QcritError("-j must be at least 1")
         project_blocks = {target.block for target in targets if not args.flipflop}
         require_blocks(setup, project_blocks)
-        waiting = set() if args.flipflop else {target.block for target in TARGETS if target.waiting}
-        for block in sorted(waiting - project_blocks):
-            reason = next(target.waiting for target in TARGETS if target.block == block)
-            print(f"qcrit: {block} not struck, {reason}", file=sys.stderr)
 
         # List strike jobs
         jobs = [(target, shape, BULK_OHM) for target in targets for shape in (SLIM, DEXP)]
