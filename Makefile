@@ -1,28 +1,15 @@
 # DAWRA build, benches and sign-off
 
-PDK_ROOT ?= /opt/pdk
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+CROSSINGS := ss_hot_high,ff_cold_low,ss_bcs,ff_wcs
 
-.PHONY: all build ctrl decoder stimuli generated test signoff check pattern measure clean
+.PHONY: all build stimuli generated test signoff check pattern leakage power-split blocks crossings clean
 
 all: check
 
-# regenerate the committed netlist and stimuli from their sources
-build: ctrl decoder stimuli
-
-ctrl: cells/dawra_ctrl.sp
-
-cells/dawra_ctrl.sp: rtl/dawra_ctrl.sv tools/ctrl_synth.ys tools/verilog_to_spice.py
-	mkdir -p build/ctrl
-	cp $(KIT_LIB) build/ctrl/typ.lib
-	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -s tools/ctrl_synth.ys
-	python3 tools/verilog_to_spice.py build/ctrl/dawra_ctrl.v $(KIT_SPICE) $@
-
-decoder: tools/row_decoder.py
-	python3 tools/row_decoder.py
+# regenerate the committed stimuli from their source
+build: stimuli
 
 stimuli: tools/pattern.py
 	mkdir -p benches/stimuli
@@ -30,7 +17,7 @@ stimuli: tools/pattern.py
 
 # fail when a committed generated file differs from a fresh build
 generated: build
-	git diff --exit-code -- cells/dawra_ctrl.sp cells/row_decoder.sp benches/row_decoder.sp benches/row_decoder_leakage.sp benches/stimuli
+	git diff --exit-code -- benches/stimuli
 
 test:
 	python3 -m pytest -q tests
@@ -48,14 +35,24 @@ check: generated test signoff
 pattern:
 	signoff sim signoff/dawra.toml pattern --corner tt
 
-# first measurements: leakage, pull-up current, CPU time of a column
-measure:
-	signoff sim signoff/dawra.toml cell_leakage --corner ff
-	signoff sim signoff/dawra.toml pullup_current --corner ss --at temp=125
-	signoff sim signoff/dawra.toml column_cpu --corner tt
+# standby current of each block alone at the standby corner
+leakage:
+	signoff sim offline/blocks.toml leakage --corner ff
 
-qcrit-registers:
-	signoff sim signoff/dawra.toml qcrit_registers --corner tt
+# average power with the supply split by block
+power-split:
+	signoff sim offline/blocks.toml power_split --corner tt
+
+# benches of single blocks, outside CI
+blocks:
+	signoff sim -j $(JOBS) --out build/blocks/timing offline/blocks.toml control_latch timing row_decoder sense_amp --corner tt,ss,ff
+	signoff sim -j $(JOBS) --out build/blocks/leakage offline/blocks.toml control_latch_leakage row_decoder_leakage leakage --corner ff
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+# The write margin bench sets the wcs sheet resistance itself, so it runs at the wcs crossings only.
+crossings:
+	signoff sim -j $(JOBS) --out build/crossings/hardness offline/crossings.toml qcrit snm access standby --corner $(CROSSINGS)
+	signoff sim -j $(JOBS) --out build/crossings/write offline/crossings.toml write_margin --corner ss_hot_high,ff_wcs
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ DAWRA CPU time of one column with the timing block
 .include ../cells/row_decoder.sp
 .include ../cells/timing.sp
 .include ../cells/column.sp
-.include ../cells/dawra_ctrl.sp
+.include ../cells/control_latch.sp
 .include stimuli/column_cpu_stimulus.sp
 .param vdd=1.2
 

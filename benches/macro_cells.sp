@@ -7,5 +7,5 @@
 .include ../cells/row_decoder.sp
 .include ../cells/timing.sp
 .include ../cells/column.sp
-.include ../cells/dawra_ctrl.sp
+.include ../cells/control_latch.sp
 .include ../cells/dawra.sp

@@ -30,14 +30,16 @@ Vwl0 wl0_src 0 PWL(0 0 {5n+wordline_delay} 0 {5.1n+wordline_delay} {vdd} 14.7n {
 Vwl1 wl1_src 0 PWL(0 0 {25n+wordline_delay} 0 {25.1n+wordline_delay} {vdd} 34.7n {vdd} 34.8n 0)
 Xwl0buf wl0 wl0_src vdd 0 sg13g2_buf_1
 Xwl1buf wl1 wl1_src vdd 0 sg13g2_buf_1
-XPG0 bl wl0 cell0 0 sg13_lv_nmos w=0.24u l=0.13u as=0.072p ad=0.072p ps=1.08u pd=1.08u
-XPD0 cell0 vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XPG1 blb wl1 cell1 0 sg13_lv_nmos w=0.24u l=0.13u as=0.072p ad=0.072p ps=1.08u pd=1.08u
-XPD1 cell1 vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XPG0 bl wl0 cell0 0 sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPD0 cell0 vdd 0 0 sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPG1 blb wl1 cell1 0 sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPD1 cell1 vdd 0 0 sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 
-* write driver on BL only, with SAE low
+* write driver on BL only, with SAE low and the bitlines isolated
 Vwe we_src 0 PWL(0 0 45.5n 0 45.6n {vdd} 54.5n {vdd} 54.6n 0)
 Xwebuf we we_src vdd 0 sg13g2_buf_1
+Viso iso_src 0 PWL(0 0 7.15n 0 7.25n {vdd} 14.95n {vdd} 15.05n 0 27.15n 0 27.25n {vdd} 34.95n {vdd} 35.05n 0 45.05n 0 45.15n {vdd} 54.95n {vdd} 55.05n 0)
+Xisobuf iso iso_src vdd 0 sg13g2_buf_1
 XWD bl we 0 0 sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * sense enable on read cycles only
@@ -47,7 +49,7 @@ Xsaebuf sae sae_src vdd 0 sg13g2_buf_1
 * block and flip-flop load, zero-volt sources to sum the standby current
 Vbl_sense bl bl_sa 0
 Vblb_sense blb blb_sa 0
-Xsa bl_sa blb_sa sae q vdd_sa 0 sense_amp
+Xsa bl_sa blb_sa sae iso q vdd_sa 0 sense_amp
 Xload ff_q ff_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
 
 * start with Q high so that the first read flips it

@@ -25,7 +25,8 @@ XCBLB blb 0 cparasitic c=60f
 Vsae sae_src 0 PWL(0 0 1.95n 0 2.05n {vdd})
 Xsaebuf sae sae_src vdd 0 sg13g2_buf_1
 
-Xsa bl blb sae q vdd 0 sense_amp
+* isolation rises with the sense enable, as on a read
+Xsa bl blb sae sae q vdd 0 sense_amp
 Xload ff_q ff_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
 .ic v(xsa.oq)={vdd} v(xsa.oqg)=0 v(xsa.oqb)=0 v(xsa.oqbg)={vdd}
 

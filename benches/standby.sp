@@ -10,7 +10,9 @@ DAWRA standby current, clock stopped, whole macro
 .param vdd=1.2
 
 * take the current from a transient, long after the last edge
+* The off stacks of the decoder and timing block settle from leakage alone over about 1 us,
+* so the average starts 1.3 us after the clock stops.
 .tran 0.5n {tstop}
 .save i(vdd)
-.meas tran i_standby_ua avg par('-i(vdd)*1e6') from=1.8100e-07 to=2.8100e-07
+.meas tran i_standby_ua avg par('-i(vdd)*1e6') from=1.3810e-06 to=1.5810e-06
 .end

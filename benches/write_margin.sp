@@ -11,9 +11,14 @@ DAWRA write margin, every sample past its point of no return before the wordline
 .include ../cells/row_decoder.sp
 .include ../cells/timing.sp
 .include ../cells/column.sp
-.include ../cells/dawra_ctrl.sp
+.include ../cells/control_latch.sp
 .include stimuli/write_margin_stimulus.sp
 .param vdd=1.2
+
+* raise the wcs sheet resistance by three local sigmas
+* The kit's mismatch model gives the 0.5 by 52 um cell resistor a local sigma of 1.14 %.
+* The value holds only at the wcs corners, where this bench runs.
+.param rsh_rhigh = {1700 * (1 + 3 * 0.0114)}
 
 .include column_rig.sp
 

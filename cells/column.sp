@@ -2,7 +2,7 @@
 
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ PCH_N DLE WEN SAE D Q VDD VSS
++ PCH_N DLE WEN SAE ISO D Q VDD VSS
 
 * cells
 XCELL0 BL BLB WL0 VDDC0 VDD VSS bitcell
@@ -29,6 +29,6 @@ XWBLB BLB VSS cparasitic c=40f
 * periphery
 XPCH BL BLB PCH_N VDD precharge
 XWD D DLE WEN BL BLB VDD VSS write_driver
-XSA BL BLB SAE Q VDD VSS sense_amp
+XSA BL BLB SAE ISO Q VDD VSS sense_amp
 
 .ends column

@@ -3,10 +3,10 @@
 .subckt precharge BL BLB PCH_N VDD
 
 * pull both bitlines to VDD
-XPBL BL PCH_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ restores a fully written bitline within 50 mV in 5 ns at ss
-XPBLB BLB PCH_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ as XPBL
+XPBL BL PCH_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ restores a written bitline within 50 mV in about 2 ns at ss
+XPBLB BLB PCH_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ as XPBL
 
 * equalise
-XPEQ BL PCH_N BLB VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ removes the last few mV of split before a read
+XPEQ BL PCH_N BLB VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ removes the last few mV of split before a read
 
 .ends precharge

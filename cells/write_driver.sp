@@ -3,47 +3,55 @@
 .subckt write_driver D DLE WEN BL BLB VDD VSS
 
 * local enables
-XPDLN DLEN DLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ local inverse for the pass gates
-XNDLN DLEN DLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XPWEN WENN WEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=2.0u pd=2.0u $ drives both driver pMOS stacks
-XNWEN WENN WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XPDLN DLEN DLE VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off while open, long gate against leakage
+XNDLN1 DLEN DLE DLN VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u $ stacked, off while closed
+XNDLN2 DLN DLE VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPWEN WENN WEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u $ turns both driver pMOS stacks off
+XNWEN1 WENN WEN WNN VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u $ stacked, off in standby
+XNWEN2 WNN WEN VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * data input, both polarities
-XPDI DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=2.0u pd=2.0u $ charges a storage node and its resistor through the pass gate
-XNDI DB D VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XPDT DT DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=2.0u pd=2.0u
-XNDT DT DB VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XPDI DB D VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ one input pMOS is always off, long gate against leakage
+XNDI1 DB D NDI VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u $ stacked against leakage
+XNDI2 NDI D VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPDT DT DB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNDT1 DT DB NDT VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XNDT2 NDT DB VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 
 * pass gates into both storage nodes
-XNPQ DT DLE LQ VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ both nodes are forced, so the gates settle in about one time constant
-XPPQ DT DLEN LQ VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XNPQB DB DLE LQB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XPPQB DB DLEN LQB VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* Keep the pass gates small. The resistor limits the charging current to a few uA, and a
+* closed latch holding the opposite of D leaks through both gates.
+XNPQ1 DT DLE NPQ VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u $ stacked, off while closed
+XNPQ2 NPQ DLE LQ VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPPQ DT DLEN LQ VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long gate against leakage
+XNPQB1 DB DLE NPQB VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XNPQB2 NPQB DLE LQB VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XPPQB DB DLEN LQB VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * storage inverters, sized as the bitcell and switched off while the latch is open
-* Turn both inverters off while DLE is high, so the pass gates never fight them and the
-* data input costs only the charge of the storage nodes.
-XPL1 LQ LQG PL1 VDD sg13_lv_pmos w=0.9u l=0.3u as=0.27p ad=0.27p ps=2.4u pd=2.4u $ same restoring current as the cell for the same critical charge
-XPE1 PL1 DLE VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u $ wide so that the stack keeps nearly all of that current
-XNL1 LQ LQG NL1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XNE1 NL1 DLEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XPL2 LQB LQBG PL2 VDD sg13_lv_pmos w=0.9u l=0.3u as=0.27p ad=0.27p ps=2.4u pd=2.4u
-XPE2 PL2 DLE VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u
-XNL2 LQB LQBG NL2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XNE2 NL2 DLEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XPL1 LQ LQG PL1 VDD sg13_lv_pmos w=0.8u l=0.5u as=0.24p ad=0.24p ps=2.2u pd=2.2u $ as the bitcell pull-up
+XPE1 PL1 DLE VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.48p ad=0.48p ps=3.8u pd=3.8u $ short and twice as wide, so the stack keeps most of the current
+XNL1 LQ LQG NL1 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u $ as the bitcell pull-down
+XNE1 NL1 DLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ wider than XNL1, on while closed
+XPL2 LQB LQBG PL2 VDD sg13_lv_pmos w=0.8u l=0.5u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+XPE2 PL2 DLE VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.48p ad=0.48p ps=3.8u pd=3.8u
+XNL2 LQB LQBG NL2 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+XNE2 NL2 DLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * feedback resistors
-XRL1 LQB LQG VSS rhigh w=0.5e-6 l=48e-6 $ as the bitcell
-XRL2 LQ LQBG VSS rhigh w=0.5e-6 l=48e-6
+XRL1 LQB LQG VSS rhigh w=0.5e-6 l=52e-6 $ as the bitcell
+XRL2 LQ LQBG VSS rhigh w=0.5e-6 l=52e-6
 
 * tri-state bitline drivers, BL follows D
-XPB1 BLP1 WENN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ raises a written bitline to VDD within the write budget
-XPB2 BL LQB BLP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XNB2 BL LQB BLN1 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ pulls 60 fF to ground in about 0.3 ns against the cell
-XNB1 BLN1 WEN VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XPC1 BLBP1 WENN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XPC2 BLB LQ BLBP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XNC2 BLB LQ BLBN1 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XNC1 BLBN1 WEN VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* The WEN device of the stack whose data device is on sees the whole supply in standby,
+* so its width is the driver's leakage (4 nA a column at ff 125 C).
+XPB1 BLP1 WENN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ only holds the high bitline against one access device
+XPB2 BL LQB BLP1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ as XPB1
+XNB2 BL LQB BLN1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ pulls 80 fF below the switch point in about 0.5 ns at ss
+XNB1 BLN1 WEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ as XNB2
+XPC1 BLBP1 WENN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XPC2 BLB LQ BLBP1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XNC2 BLB LQ BLBN1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XNC1 BLBN1 WEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 .ends write_driver

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import pattern  # noqa: E402
 
 VDD = 1.2
+CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
 
 
 def perfect_samples(cycles):
@@ -104,7 +105,70 @@ def test_data_bus_holds_through_reads():
 
 def test_every_cell_and_latch_starts_written():
     cards = pattern.initial_state(["xdut.xcol3"])
-    low, high = cards
+    low, high, control_low, control_high = cards
     assert low.count("=0") == 2 * pattern.WORDS + 4 and high.count("={vdd}") == 2 * pattern.WORDS + 4
     assert "v(xdut.xcol3.xcell15.q)=0" in low and "v(xdut.xcol3.xcell15.qg)={vdd}" in high
-    assert len(pattern.initial_state([f"xdut.xcol{column}" for column in range(pattern.BITS)])) == 2 * pattern.BITS
+    assert control_low.count("=0") == 12 and "v(xdut.xlwe.lq)=0" in control_low and "v(xdut.xla3.lqg)={vdd}" in control_high
+    assert len(pattern.initial_state([f"xdut.xcol{column}" for column in range(pattern.BITS)])) == 2 * pattern.BITS + 2
+    assert "v(xlce.lqb)={vdd}" in pattern.initial_state(["xcol"], top="")[3]
+
+
+def test_cycle_inside_a_reset_does_nothing():
+    cycles = pattern.reset_cycles()
+    reads = pattern.expected_reads(cycles)
+    print(reads)
+    assert [kind for kind in (cycle.kind for cycle in cycles)] == ["write", "write", "idle", "read", "idle", "read", "idle"]
+    assert reads == [(3, 0xA5A5), (5, 0xA5A5)]
+
+
+def test_reset_pulses_straddle_the_right_edges():
+    (first_start, first_end), (second_start, second_end) = pattern.reset_pulses()
+    assert pattern.edge(1) < first_start < pattern.edge(1) + pattern.PERIOD / 2 < first_end < pattern.edge(2)
+    assert pattern.edge(3) < second_start < pattern.edge(4) < second_end < pattern.edge(4) + 1e-9
+    assert min(first_end - first_start, second_end - second_start) >= 12e-9
+    text = pattern.stimulus(pattern.reset_cycles(), pulses=pattern.reset_pulses())
+    reset = next(line for line in text.split("\n") if line.startswith("VRST"))
+    assert reset.count(" 0 ") >= 3 and f"{second_end:.4e}" in reset
+
+
+def test_registered_inputs_are_set_half_a_period_before_their_launch_edge():
+    cycles = pattern.pattern_cycles()
+    text = pattern.stimulus(cycles, registered=True)
+    we = next(line for line in text.split("\n") if line.startswith("VWE "))
+    print(we)
+    assert we.startswith("VWE we_d 0 PWL(0 0 ")
+    assert f"{pattern.edge(0) - pattern.PERIOD / 2:.4e} 0 " in we
+    flops = [line for line in text.split("\n") if line.startswith("XR")]
+    assert len(flops) == 2 + 4 + pattern.BITS
+    assert "XRWE we_src we_qn clk we_d rst_src vddb 0 sg13g2_dfrbp_1" in flops
+
+
+def test_registered_stimulus_must_start_low():
+    with pytest.raises(ValueError):
+        pattern.stimulus([pattern.Cycle(1, 1, 3, 0x0001)], registered=True)
+    unregistered = pattern.stimulus([pattern.Cycle(1, 1, 3, 0x0001)])
+    assert "XR" not in unregistered
+
+
+def test_halves_make_the_whole_pattern_and_the_inverse_starts_written():
+    assert pattern.pattern_half(False) + pattern.pattern_half(True) == pattern.pattern_cycles()
+    cards = pattern.initial_state(["xdut.xcol0", "xdut.xcol1"], words=pattern.HALVES["inverse"][1])
+    print(cards[0][:120])
+    # word 0 of the checkerboard is 0x5555: bit 0 holds 1, bit 1 holds 0
+    assert "v(xdut.xcol0.xcell0.qb)=0" in cards[0] and "v(xdut.xcol0.xcell0.q)={vdd}" in cards[1]
+    assert "v(xdut.xcol1.xcell0.q)=0" in cards[2] and "v(xdut.xcol1.xcell1.qb)=0" in cards[2]
+
+
+def test_half_deck_includes_the_upper_levels_and_the_committed_stimulus():
+    deck = pattern.half_deck("inverse", "/h.spice", "/n.spice")
+    assert deck.startswith("DAWRA pattern, inverse half")
+    assert ".include /h.spice" in deck and "cells/dawra.sp" in deck and "pattern_inverse_stimulus.sp" in deck
+    assert (pattern.ROOT / "benches" / "stimuli" / "pattern_inverse_stimulus.sp").is_file()
+    assert "wrdata pattern_inverse_q.txt v(q0)" in deck
+
+
+def test_a_simulator_that_writes_nothing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pattern.run_halves("/h.spice", "/n.spice", tmp_path, VDD, ngspice=str(CASES / "silent_ngspice.sh"))
+    with pytest.raises(ValueError):
+        pattern.run_halves("/h.spice", "/n.spice", tmp_path, VDD, ngspice=str(tmp_path / "no_such_simulator"))

@@ -4,15 +4,19 @@
 import argparse
 import dataclasses
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 20e-9
 FIRST_EDGE = 21e-9
 EDGE = 100e-12
 INPUT_DELAY = 1e-9
-RESET_END = 5e-9
+RESET_END = 12e-9
 BITS = 16
 WORDS = 16
 CHECKER = 0x5555
@@ -25,10 +29,12 @@ class Cycle:
     we: int = 0
     address: int = 0
     data: int = 0
+    in_reset: bool = False
 
     @property
     def kind(self):
-        return "idle" if not self.ce else "write" if self.we else "read"
+        """What the macro does: a cycle whose rising edge falls inside a reset is idle, whatever its inputs ask."""
+        return "idle" if not self.ce or self.in_reset else "write" if self.we else "read"
 
 
 def checkerboard(word, inverse=False):
@@ -36,14 +42,20 @@ def checkerboard(word, inverse=False):
     return value ^ 0xFFFF if inverse else value
 
 
+def pattern_half(inverse):
+    """An idle cycle, then the checkerboard (or its inverse) written to every word and read back."""
+    return ([Cycle()] + [Cycle(1, 1, word, checkerboard(word, inverse)) for word in range(WORDS)]
+            + [Cycle(1, 0, word) for word in range(WORDS)])
+
+
 def pattern_cycles():
     """Checkerboard then its inverse, each written and read on every word, with an idle cycle ahead of each half."""
-    cycles = []
-    for inverse in (False, True):
-        cycles.append(Cycle())
-        cycles += [Cycle(1, 1, word, checkerboard(word, inverse)) for word in range(WORDS)]
-        cycles += [Cycle(1, 0, word) for word in range(WORDS)]
-    return cycles
+    return pattern_half(False) + pattern_half(True)
+
+
+# The two halves run as separate simulations. The inverse half starts from the checkerboard written, as it
+# would after the first half, so that each of its writes flips every bit.
+HALVES = {"checkerboard": (False, None), "inverse": (True, [checkerboard(word) for word in range(WORDS)])}
 
 
 def power_cycles(pairs=4, word=5):
@@ -65,18 +77,23 @@ def standby_cycles(word=3):
     return [Cycle(1, 1, word, 0xA5A5), Cycle(1, 0, word), Cycle()]
 
 
-STANDBY_TAIL = 200e-9
+STANDBY_TAIL = 1.5e-6
 COLUMN_BENCHES = ("column_cpu", "write_margin")
-RESET_DELAY = 5e-9
-RESET_LENGTH = 3e-9
+REGISTERED_BENCHES = ("pattern_checkerboard", "pattern_inverse")
 
 
 def reset_cycles():
-    """Word 0 written, then reset asserted in the middle of a write of word 5, then word 0 read back."""
-    return [Cycle(1, 1, 0, 0xA5A5), Cycle(1, 1, 5, 0x5A5A), Cycle(), Cycle(1, 0, 0), Cycle()]
+    """Word 0 written, a reset in the middle of a write of word 5, word 0 read back, then a write of word 0 whose
+    edge falls inside a second reset, and word 0 read back as the first access after that reset."""
+    return [Cycle(1, 1, 0, 0xA5A5), Cycle(1, 1, 5, 0x5A5A), Cycle(), Cycle(1, 0, 0),
+            Cycle(1, 1, 0, 0xFFFF, in_reset=True), Cycle(1, 0, 0), Cycle()]
 
 
-RESET_CYCLE = 1
+def reset_pulses():
+    """(start, end) of each reset after the power-on one, each at least 12 ns long because the control latches
+    take up to 9 ns to clear at ss: from 5 ns into the write of word 5 into the following low phase, then from
+    the end of the read of word 0 until 0.5 ns after the next rising edge."""
+    return [(edge(1) + 5e-9, edge(1) + 17e-9), (edge(3) + 8e-9, edge(4) + 0.5e-9)]
 
 
 def column_cpu_cycles(word=2):
@@ -89,7 +106,7 @@ def write_margin_cycles():
     return [Cycle(1, 1, 0, 0xFFFF), Cycle(1, 1, 0, 0x0000)]
 
 
-BENCHES = {"pattern": pattern_cycles, "column_cpu": column_cpu_cycles, "write_margin": write_margin_cycles, "power": power_cycles, "access": access_cycles, "write": access_cycles,
+BENCHES = {"pattern_checkerboard": lambda: pattern_half(False), "pattern_inverse": lambda: pattern_half(True), "column_cpu": column_cpu_cycles, "write_margin": write_margin_cycles, "power": power_cycles, "access": access_cycles, "write": access_cycles,
            "standby": standby_cycles, "reset": reset_cycles}
 
 
@@ -107,11 +124,13 @@ def pwl(points):
     return " ".join(words)
 
 
-def signal_steps(values):
-    """Steps of one input: each cycle's value is applied INPUT_DELAY after the previous rising edge."""
+def signal_steps(values, registered=False):
+    """Steps of one input: each cycle's value is applied INPUT_DELAY after the previous rising edge, or, for an
+    input launched by a flip-flop, half a period before the previous rising edge, so that the flip-flop takes it
+    at that edge."""
     steps = [(0.0, values[0])]
     for number, value in enumerate(values[1:], start=1):
-        steps.append((edge(number - 1) + INPUT_DELAY, value))
+        steps.append((edge(number - 1) - PERIOD / 2 if registered else edge(number - 1) + INPUT_DELAY, value))
     return steps
 
 
@@ -130,40 +149,61 @@ def level(bit):
 
 CELL_PAIRS = (("q", "qb"), ("qbg", "qg"))
 LATCH_PAIRS = (("xwd.lq", "xwd.lqb"), ("xwd.lqbg", "xwd.lqg"), ("xsa.oq", "xsa.oqb"), ("xsa.oqbg", "xsa.oqg"))
+CONTROL_LATCHES = ("xlce", "xlwe", "xla0", "xla1", "xla2", "xla3")
+CONTROL_PAIRS = (("lq", "lqb"), ("lqbg", "lqg"))
 
 
-def initial_state(columns):
-    """Every cell and latch holding 0 at the start, as .ic cards for the given column instances."""
+def initial_state(columns, top="xdut.", words=None):
+    """Every cell holding its bit of words (0 where words is None) and every latch holding 0 at the start, as .ic
+    cards for the given column instances, and the control latches under top cleared."""
     cards = []
-    for column in columns:
-        pairs = [(f"xcell{row}.{low}", f"xcell{row}.{high}") for row in range(WORDS) for low, high in CELL_PAIRS]
+    for bit, column in enumerate(columns):
+        stored = [0] * WORDS if words is None else [word >> bit & 1 for word in words]
+        pairs = [(f"xcell{row}.{low}", f"xcell{row}.{high}")[::-1 if stored[row] else 1]
+                 for row in range(WORDS) for low, high in CELL_PAIRS]
         pairs += list(LATCH_PAIRS)
         cards.append(".ic " + " ".join(f"v({column}.{low})=0" for low, _ in pairs))
         cards.append(".ic " + " ".join(f"v({column}.{high})={{vdd}}" for _, high in pairs))
+    pairs = [(f"{top}{latch}.{low}", f"{top}{latch}.{high}") for latch in CONTROL_LATCHES for low, high in CONTROL_PAIRS]
+    cards.append(".ic " + " ".join(f"v({low})=0" for low, _ in pairs))
+    cards.append(".ic " + " ".join(f"v({high})={{vdd}}" for _, high in pairs))
     return cards
 
 
-def stimulus(cycles, tail=0.0, reset_cycle=None, columns=None):
+def launch_flops(names):
+    """Kit flip-flops on the macro's clock that launch the inputs, cleared by the power-on reset."""
+    lines = ["* launch every input from a kit flip-flop on the macro's own clock"]
+    lines += [f"XR{name.upper()} {name}_src {name}_qn clk {name}_d rst_src vddb 0 sg13g2_dfrbp_1" for name in names]
+    return lines
+
+
+def stimulus(cycles, tail=0.0, pulses=(), columns=None, registered=False, words=None):
     lines = [GENERATED, f"* {len(cycles)} cycles: " + " ".join(cycle.kind[0] for cycle in cycles), ""]
     # Start every cell from a written state, because an operating point leaves all 256 cells
     # metastable at the same voltage, and their joint fall has stopped ngspice at the slow corner.
-    lines += initial_state(columns if columns is not None else [f"xdut.xcol{column}" for column in range(BITS)])
+    if columns is None:
+        lines += initial_state([f"xdut.xcol{column}" for column in range(BITS)], words=words)
+    else:
+        lines += initial_state(columns, top="")
     lines.append("")
     clock = [(0.0, "0")]
     for number in range(len(cycles)):
         clock += [(edge(number), "{vdd}"), (edge(number) + PERIOD / 2, "0")]
     lines.append(f"VCLK clk_src 0 PWL({pwl(clock)})")
     reset = [(0.0, "0"), (RESET_END, "{vdd}")]
-    if reset_cycle is not None:
-        start = edge(reset_cycle) + RESET_DELAY
-        reset += [(start, "0"), (start + RESET_LENGTH, "{vdd}")]
+    for start, end in pulses:
+        reset += [(start, "0"), (end, "{vdd}")]
     lines.append(f"VRST rst_src 0 PWL({pwl(reset)})")
     inputs = {"ce": [cycle.ce for cycle in cycles], "we": [cycle.we for cycle in cycles]}
     inputs |= {f"a{bit}": [cycle.address >> bit & 1 for cycle in cycles] for bit in range(4)}
     inputs |= {f"d{bit}": [data >> bit & 1 for data in held_data(cycles)] for bit in range(BITS)}
+    if registered and any(values[0] for values in inputs.values()):
+        raise ValueError("a registered stimulus must start with every input low, as the cleared flip-flops hold it")
     for name, values in inputs.items():
-        steps = [(time, level(value)) for time, value in signal_steps(values)]
-        lines.append(f"V{name.upper()} {name}_src 0 PWL({pwl(steps)})")
+        steps = [(time, level(value)) for time, value in signal_steps(values, registered)]
+        lines.append(f"V{name.upper()} {name}_{'d' if registered else 'src'} 0 PWL({pwl(steps)})")
+    if registered:
+        lines += launch_flops(inputs)
     lines.append(f".param tstop={edge(len(cycles)) + tail:.4e}")
     return "\n".join(lines) + "\n"
 
@@ -235,6 +275,69 @@ def analysis_minutes(log):
     return round(float(found[-1]) / 60, 2)
 
 
+SAMPLED = " ".join(f"v(q{bit})" for bit in range(BITS))
+
+
+def half_deck(name, header, netlist):
+    """Deck of one pattern half: the corner's header and leaf cells, the column and macro levels, the half's
+    committed stimulus and the macro bench, with Q written out for the read-back check."""
+    return "\n".join([
+        f"DAWRA pattern, {name} half, whole macro",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'column.sp'}",
+        f".include {ROOT / 'cells' / 'dawra.sp'}",
+        f".include {ROOT / 'benches' / 'stimuli' / f'pattern_{name}_stimulus.sp'}",
+        f".include {ROOT / 'benches' / 'macro_rig.sp'}",
+        "",
+        "* sample Q at the end of every cycle, 1 ns before the next edge",
+        ".tran 20n {tstop}",
+        ".control",
+        f"save {SAMPLED}",
+        "run",
+        "rusage time",
+        "linearize",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata pattern_{name}_q.txt {SAMPLED}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_halves(header, netlist, folder, vdd, ngspice="ngspice"):
+    """Run both halves at once, one ngspice each, and add up what their read-back checks count."""
+    running = []
+    for name in HALVES:
+        deck = folder / f"pattern_{name}.sp"
+        deck.write_text(half_deck(name, header, netlist))
+        log = (folder / f"pattern_{name}.log").open("w")
+        print(f"pattern: started the {name} half", flush=True)
+        try:
+            process = subprocess.Popen([ngspice, "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise ValueError(f"simulator not found: {ngspice}")
+        running.append((name, process, log))
+    totals, minutes = {}, []
+    for name, process, log in running:
+        code = process.wait()
+        log.close()
+        text = (folder / f"pattern_{name}.log").read_text(errors="replace")
+        if code != 0:
+            raise ValueError(f"ngspice exited with {code} on the {name} half (log {folder / f'pattern_{name}.log'})")
+        samples = folder / f"pattern_{name}_q.txt"
+        if not samples.is_file():
+            raise ValueError(f"the {name} half wrote no Q samples (log {folder / f'pattern_{name}.log'})")
+        figures = check(pattern_half(HALVES[name][0]), read_samples(samples, vdd))
+        minutes.append(analysis_minutes(text))
+        print(f"pattern: {name} half, {figures['bits_correct']} bits correct in {minutes[-1]} CPU minutes", flush=True)
+        for key, value in figures.items():
+            totals[key] = totals.get(key, 0) + value
+    totals["cpu_minutes"] = max(minutes)
+    totals["cpu_minutes_total"] = round(sum(minutes), 2)
+    return totals
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="action", required=True)
@@ -243,9 +346,10 @@ def main():
     timed = sub.add_parser("cputime", help="scale the analysis time of a run to the pattern's cycles")
     timed.add_argument("log")
     timed.add_argument("--bench", default="column_cpu", choices=sorted(BENCHES))
+    sub.add_parser("run", help="run both halves of the pattern at the corner that signoff sets, and check them")
     read = sub.add_parser("check", help="check the Q samples of a pattern run")
     read.add_argument("samples")
-    read.add_argument("--bench", default="pattern", choices=sorted(BENCHES))
+    read.add_argument("--bench", default="reset", choices=sorted(BENCHES))
     read.add_argument("--vdd", type=float, required=True)
     read.add_argument("--log", help="the ngspice log, whose analysis time is printed in CPU minutes")
     args = parser.parse_args()
@@ -254,7 +358,9 @@ def main():
             path = Path(args.folder) / f"{name}_stimulus.sp"
             tail = STANDBY_TAIL if name == "standby" else 0.0
             columns = ["xcol"] if name in COLUMN_BENCHES else None
-            path.write_text(stimulus(make(), tail, RESET_CYCLE if name == "reset" else None, columns))
+            pulses = reset_pulses() if name == "reset" else ()
+            words = HALVES["inverse"][1] if name == "pattern_inverse" else None
+            path.write_text(stimulus(make(), tail, pulses, columns, name in REGISTERED_BENCHES, words))
             print(f"pattern: wrote {path}")
         return
     if args.action == "cputime":
@@ -265,6 +371,21 @@ def main():
         cycles = len(BENCHES[args.bench]())
         print(f"cpu_minutes = {minutes}")
         print(f"cpu_minutes_pattern = {minutes * len(pattern_cycles()) / cycles:.2f}")
+        return
+    if args.action == "run":
+        try:
+            names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+            missing = [name for name in names if not os.environ.get(name)]
+            if missing:
+                raise ValueError("environment variable(s) not set: " + ", ".join(missing))
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            folder.mkdir(parents=True, exist_ok=True)
+            figures = run_halves(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                                 float(os.environ["SIGNOFF_VDD"]))
+        except (OSError, ValueError) as error:
+            sys.exit(f"pattern: {error}")
+        for name, value in figures.items():
+            print(f"{name} = {value}")
         return
     try:
         cycles = BENCHES[args.bench]()

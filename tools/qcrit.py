@@ -56,7 +56,6 @@ class Target:
     same: tuple
     opposite: tuple
     hold: tuple
-    above_cap_reason: str = ""
 
     @property
     def drain(self):
@@ -81,7 +80,8 @@ class Result:
 # Strike targets
 BITLINES_HIGH = ("Vwl wl 0 0", "Vbl bl 0 {vdd}", "Vblb blb 0 {vdd}")
 DRIVER_HOLD = ("Vdle dle 0 0", "Vwen wen 0 0", "Vd d 0 0", "Vbl bl 0 {vdd}", "Vblb blb 0 {vdd}")
-SENSE_HOLD = ("Vsae sae 0 0", "Vbl bl 0 {vdd}", "Vblb blb 0 {vdd}")
+SENSE_HOLD = ("Vsae sae 0 0", "Viso iso 0 0", "Vbl bl 0 {vdd}", "Vblb blb 0 {vdd}")
+LATCH_HOLD = ("Vcle cle 0 0", "Vrst rst_n 0 {vdd}", "Vd d 0 0")
 
 TARGETS = [
     Target("bitcell", "benches/strike/bitcell.sp", "q", "high",
@@ -108,40 +108,15 @@ TARGETS = [
            ("xsense.oqb", "xsense.oqg"), ("xsense.oq", "xsense.oqbg"), SENSE_HOLD),
     Target("sense_amp", "benches/strike/sense_amp.sp", "oqb", "low",
            ("xsense.oqb", "xsense.oqg"), ("xsense.oq", "xsense.oqbg"), SENSE_HOLD),
+    Target("control_latch", "benches/strike/control_latch.sp", "lq", "high",
+           ("xlatch.lq", "xlatch.lqbg"), ("xlatch.lqb", "xlatch.lqg"), LATCH_HOLD),
+    Target("control_latch", "benches/strike/control_latch.sp", "lq", "low",
+           ("xlatch.lq", "xlatch.lqbg"), ("xlatch.lqb", "xlatch.lqg"), LATCH_HOLD),
+    Target("control_latch", "benches/strike/control_latch.sp", "lqb", "high",
+           ("xlatch.lqb", "xlatch.lqg"), ("xlatch.lq", "xlatch.lqbg"), LATCH_HOLD),
+    Target("control_latch", "benches/strike/control_latch.sp", "lqb", "low",
+           ("xlatch.lqb", "xlatch.lqg"), ("xlatch.lq", "xlatch.lqbg"), LATCH_HOLD),
 ]
-
-# Kit flip-flop with the clock low. The master is transparent then and D
-# restores it after a strike, so its rows may end above the cap.
-CLOCK_LOW = ("Vclk clk 0 0", "Vreset reset_b 0 {vdd}")
-MASTER_OPEN = "master latch is transparent while the clock is low"
-
-
-def flipflop_targets():
-    rows = []
-    for state in ("high", "low"):
-        high = state == "high"
-
-        # D sets net6 to its inverse through the master transmission gate
-        d_for_net6 = "0" if high else "{vdd}"
-        d_for_net4 = "{vdd}" if high else "0"
-        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "master_net6", state,
-                           ("xff.net6",), ("xff.net4",),
-                           CLOCK_LOW + (f"Vd d 0 {d_for_net6}",), MASTER_OPEN))
-        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "master_net4", state,
-                           ("xff.net4",), ("xff.net6",),
-                           CLOCK_LOW + (f"Vd d 0 {d_for_net4}",), MASTER_OPEN))
-
-        # Slave holds the value D would have clocked in
-        d_for_net5 = "{vdd}" if high else "0"
-        d_for_net2 = "0" if high else "{vdd}"
-        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "slave_net5", state,
-                           ("xff.net5",), ("xff.net2",),
-                           CLOCK_LOW + (f"Vd d 0 {d_for_net5}",)))
-        rows.append(Target("dfrbpq_1", "benches/strike/register.sp", "slave_net2", state,
-                           ("xff.net2",), ("xff.net5",),
-                           CLOCK_LOW + (f"Vd d 0 {d_for_net2}",)))
-    return rows
-
 
 @dataclass
 class Setup:
@@ -400,7 +375,7 @@ def bisect(setup, target, shape, bulk_ohm=BULK_OHM, lower=LOWER_FC, upper=UPPER_
         if upset:
             break
         if upper >= cap:
-            if shape == DEXP or target.above_cap_reason:
+            if shape == DEXP:
                 return Result(target, shape, bulk_ohm, measured, True, runs)
             raise QcritError(f"{target.label} {shape}: cap {cap:g} fC does not upset")
         lower, upper = upper, min(2 * upper, cap)
@@ -436,8 +411,6 @@ def print_figure(name, result):
 
 
 def select(args):
-    if args.flipflop:
-        return flipflop_targets()
     known = sorted({target.block for target in TARGETS})
     if args.block:
         unknown = [block for block in args.block if block not in known]
@@ -451,7 +424,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Critical charge of storage nodes by ngspice strikes.")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="simulations run at once (default 1)")
     parser.add_argument("--block", action="append", help="strike only this block (repeatable)")
-    parser.add_argument("--flipflop", action="store_true", help="strike the kit flip-flop of the control registers instead")
     parser.add_argument("--ngspice", default="ngspice", help="simulator command")
     parser.add_argument("-v", "--verbose", action="store_true", help="print every simulation")
     args = parser.parse_args(argv)
@@ -461,12 +433,12 @@ def main(argv=None):
         targets = select(args)
         if args.jobs < 1:
             raise QcritError("-j must be at least 1")
-        project_blocks = {target.block for target in targets if not args.flipflop}
+        project_blocks = {target.block for target in targets}
         require_blocks(setup, project_blocks)
 
         # List strike jobs
         jobs = [(target, shape, BULK_OHM) for target in targets for shape in (SLIM, DEXP)]
-        with_bulk = setup.corner == "tt" and not args.flipflop and any(
+        with_bulk = setup.corner == "tt" and any(
             target.block == "bitcell" for target in targets)
         if with_bulk:
             jobs += [(target, SLIM, bulk) for bulk in (500.0, 2000.0)
@@ -495,9 +467,8 @@ def main(argv=None):
     nominal = [result for result in results if result.bulk_ohm == BULK_OHM]
     slim = [result for result in nominal if result.shape == SLIM]
     dexp = [result for result in nominal if result.shape == DEXP]
-    if not args.flipflop:
-        print_figure("qcrit_min", worst(slim))
-        print_figure("qcrit_dexp_min", worst(dexp))
+    print_figure("qcrit_min", worst(slim))
+    print_figure("qcrit_dexp_min", worst(dexp))
     for result in nominal:
         print_figure(figure_name(result), result)
     if with_bulk:
