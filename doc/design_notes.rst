@@ -1,11 +1,15 @@
 Design notes
 ============
 
-These notes keep the measurements that set the first sizes of the macro, and each design failure met on the way
-with its cause and its fix. Every figure names the command that made it. Each ran on the schematic on 2026-12-22.
+These notes keep the measurements that set the sizes of the macro, and each design failure met on the way with its
+cause and its fix. Every figure names the command that made it, and each ran on the schematic. The first cut was
+measured on 2026-12-22 and the sizes for every corner on 2026-12-23.
 
 First measurements
 ------------------
+
+The cell_leakage and pullup_current benches named in this section belong to the first cut. They were removed with
+the kit flip-flops, and the leakage bench took their place.
 
 One cell and one kit flip-flop were measured at the standby corner before the array was built, because their
 leakage decides the gate lengths of the cell (``signoff sim signoff/dawra.toml cell_leakage --corner ff``, ff,
@@ -37,6 +41,226 @@ Four cycles of one column with the timing block, the decoder and the control reg
 pattern. The whole macro then took 16.9 CPU minutes for the pattern at tt
 (``signoff sim signoff/dawra.toml pattern --corner tt``), so the pattern stays one deck and the split run is not
 needed at tt.
+
+Sizes for every corner
+----------------------
+
+The first cut missed the standby limit with 3.73 uA, so the macro was sized again at ff, 125 C, 1.32 V before the
+column is drawn. A sweep of single devices at that corner (Vgs = 0, Vds = 1.32 V, a hand ngspice run) showed that
+this kit's narrowest nMOS is not its least leaky one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device at l = 0.13 um
+     - Leakage (nA)
+   * - sg13_lv_nmos, w = 0.15 um
+     - 2.21
+   * - sg13_lv_nmos, w = 0.2 um
+     - 1.71
+   * - sg13_lv_nmos, w = 0.3 um
+     - 2.06
+   * - sg13_lv_nmos, w = 1 um
+     - 7.12
+
+A longer nMOS leaks more (6.3 nA at 0.15 by 0.2 um). A pMOS at l = 0.2 um drives 84 uA per um at ss, -40 C against
+126 uA at 0.13 um, but leaks 3.7 nA per um at ff, 125 C against 13.7 nA, so every pMOS that is off in standby and
+not on a fast edge takes l = 0.2 um or longer. An nMOS that is on also draws about 6 nA per um2 of gate at this
+corner.
+
+The cell was chosen from parameterised copies of the bitcell run by hand through the same decks as the benches
+(the read SNM deck, the critical-charge tool, and a single cell written through 1 kOhm bitlines, its write time
+taken from the wordline at 50% to both gate nodes within 10% of the rails). Those copies are not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (w/l, um)
+     - Pull-down, access (w, um)
+     - Resistor (um)
+     - Leakage (nA)
+     - Read SNM, ff 125 C (mV)
+     - Write, ss / sf -40 C (ns)
+     - Critical charge, fs / ss with bcs (fC)
+   * - 0.9/0.3 (first cut)
+     - 0.3, 0.24
+     - 48
+     - 6.34
+     - 190
+     - 5.68 / 6.34
+     - 55.2 / not run
+   * - 0.5/0.3
+     - 0.2, 0.2
+     - 48
+     - 5.00
+     - 157
+     - 3.59 / 3.63
+     - 27.7 / 26.3
+   * - 0.5/0.3
+     - 0.2, 0.2
+     - 64
+     - 5.02
+     - 157
+     - 5.40 / 5.46
+     - 38.3 / 36.0
+   * - 0.5/0.5
+     - 0.2, 0.2
+     - 64
+     - 4.52
+     - 137
+     - 5.71 / 5.69
+     - 32.8 / 31.3
+   * - 0.8/0.5 (chosen)
+     - 0.2, 0.2
+     - 52
+     - 5.00
+     - 157
+     - 5.83 / 6.23
+     - 43.9 / 41.6
+   * - 0.8/0.5
+     - 0.2, 0.2
+     - 56
+     - 5.00
+     - 157
+     - 6.38 / 6.81
+     - 47.1 / 44.6
+   * - 1.0/0.5
+     - 0.2, 0.2
+     - 48
+     - 5.32
+     - 166
+     - 6.69 / 7.24
+     - 53.6 / 50.8
+
+A long pull-up gives more restoring current for its leakage, so it buys critical charge for less write time than a
+longer resistor does. The chosen cell leaks 5.0 nA, which the 6T cell cannot get much below, because its pull-down
+and access devices alone take 3.4 nA. The 256 cells therefore take 1.28 uA of the standby current, where the plan
+gave them 1.02 uA, and the reserve shrinks by the difference. Its read SNM over 40 mismatch samples is at least
+119.9 mV, at ff, 125 C, 1.08 V (``signoff sim -j 8 signoff/dawra.toml snm --corner ss,ff --samples 40``), and its
+hold SNM at least 366.6 mV.
+
+Every latch of the macro uses one hardened core, sized as the cell: the control latches, the data latch of the
+write driver and the output latch of the sense amplifier. Its storage inverters are switched off while it is open,
+by a 1.6 um pMOS and a 0.3 um nMOS, and its pass gates are stacked nMOS beside a long pMOS.
+
+The standby current of each block alone, at ff, 125 C, 1.32 V (``signoff sim offline/blocks.toml leakage --corner
+ff``), was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - Count
+     - Share of the macro (uA)
+   * - Bitcell, holding a 1
+     - 5.00 nA
+     - 256
+     - 1.28
+   * - Column periphery, D differing from the stored bit
+     - 25.5 nA
+     - 16
+     - 0.41
+   * - Control latch, open
+     - 8.2 nA
+     - 6
+     - 0.05
+   * - Row decoder with its headers
+     - 75.0 nA
+     - 1
+     - 0.08
+   * - Timing block with its line drivers
+     - 150.6 nA
+     - 1
+     - 0.15
+
+The timing block was then brought to 115 nA (see the design failures below). The whole macro took 1.887 uA in the
+standby bench (``signoff sim -j 8 signoff/dawra.toml access write standby power reset``), against the 2 uA limit.
+The control latch's own states, open and closed with D either way, leak at most 13.9 nA
+(``signoff sim offline/blocks.toml control_latch_leakage --corner ff``).
+
+The control latch was measured by its own bench (``signoff sim offline/blocks.toml control_latch --corner ss``, and
+``--corner tt``, ``ss --at temp=125``, ``ff --at temp=-40`` and ``ff``). Setup and hold are taken against CLE
+falling, recovery from RST_N rising with CLE rising at the same edge, and the output delay from the gate node at
+mid-rail to Q at mid-rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - tt
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+   * - Setup
+     - 1.64
+     - 2.05
+     - 2.03
+     - 1.40
+     - 1.30
+   * - Hold
+     - -1.48
+     - -1.65
+     - -1.71
+     - -1.32
+     - -1.20
+   * - Recovery
+     - 1.43
+     - 1.83
+     - 1.68
+     - 1.25
+     - 1.08
+   * - Gate node to Q
+     - 1.62
+     - 2.76
+     - 2.19
+     - 1.09
+     - 1.03
+   * - Clear, RST_N to Q below 10%
+     - 5.99
+     - 9.00
+     - 7.25
+     - 4.85
+     - 4.08
+
+The negative hold follows from the gate nodes deciding the captured value, so the latch keeps what it held about
+0.7 time constants before CLE fell. The clear forces LQ alone and waits for the feedback, so RST_N must stay low for
+at least 9 ns at ss. The reset bench keeps every pulse at 12 ns or longer.
+
+The timing block (``signoff sim offline/blocks.toml timing --corner ss``, and ``ff``) releases precharge 0.39 ns after
+the clock at ss, -40 C (0.20 ns at ff), raises WL_EN at 0.49 ns, closes CLE and DLE within 0.23 ns, and holds
+precharge, CLE and DLE off for at least 0.5 ns after WL_EN and WEN have fallen at ff. Its sense tap sits on the
+third stage of the chain. The row decoder (``signoff sim offline/blocks.toml row_decoder --corner ss``, with
+``--at temp=125``, ``tt`` and ``ff``) raises the worst wordline 0.656 ns after WL_EN at ss, -40 C and 0.667 ns at
+125 C, drops the written row's supply to 0.45 V at ss, -40 C while 16 cells flip, and leaks 76.7 nA at ff, 125 C
+(``signoff sim offline/blocks.toml row_decoder_leakage --corner ff``). Its A1:A0 lines are static and span the
+column, and only the A3:A2 lines and the wordline drivers sit behind a supply switch that is off while WL_EN is low.
+
+Average power with the supply split by block at tt (``signoff sim offline/blocks.toml power_split --corner tt``,
+reads and writes alternating, every write flipping all 16 bits and every read changing Q):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Power (uW)
+   * - Column periphery (precharge, write drivers, sense amplifiers)
+     - 91.8
+   * - Timing block and the lines it drives
+     - 67.2
+   * - Row decoder, with the row supplies that feed the cells' pull-ups
+     - 23.1
+   * - Control latches
+     - 4.6
+   * - Total
+     - 186.8
+
+Counted from the netlist, a written bitline of about 45 fF swings the full supply in every column on every write,
+which is about 26 uW, and each read swings the bitlines by the split at sense enable (418 mV at tt), about 10 uW.
+Every hardened latch node carries the resistor's end capacitance, so a data latch or an output latch that flips
+costs about 37 fJ, and the power bench flips all 16 of each on every write and every read, about 30 uW together.
+The row stays on the pending list.
 
 Design failures
 ---------------
@@ -104,3 +328,49 @@ Write margin bench flipping its own cell
    The write margin bench first set the cell's gate nodes to the levels of the opposite state, so the cell flipped
    before the first write and the first write found nothing to do. The initial condition now follows the
    cross-coupling (Q with the gate behind QB, QB with the gate behind Q).
+
+Minimum-width nMOS in the cell
+   The plan took both nMOS of the cell near 0.15 um for a 4.0 nA cell. In this kit a 0.15 um nMOS leaks 2.21 nA
+   at ff, 125 C, more than a 0.2 um one (1.71 nA), so a cell at 0.15 um leaked 6.0 nA with a 0.5 um pull-up. Both
+   nMOS are now 0.2 um wide.
+
+Data latches one cycle late at ss
+   DLE was first gated by the latched WE, which reaches the timing block about 5 ns after the control latches open
+   at ss, -40 C, because the latch's output follows its gate node through the resistor. The data latches were then
+   open for only about 1.5 ns before the edge, closed half written, and every write at ss stored the previous
+   cycle's data (the access bench found no falling Q at ss). DLE is now gated by the WE pin, as the plan describes,
+   through a timing block input of its own (WE_IN). Write completion at ss, -40 C is 7.52 ns.
+
+Output latch below the stretch critical charge
+   The sense amplifier's output latch first had 0.6 um enable devices, which took enough of the pull-up's current
+   that a struck high OQB upset at 37.5 fC at fs, 125 C. With the 1.6 um enable of the common latch core it holds
+   42.3 fC at fs and 40.3 fC at ss MOS with bcs rhigh (hand runs of the critical-charge tool on the sense amplifier
+   alone).
+
+Strike fixture without the isolation port
+   The sense amplifier gained the ISO port, and its strike fixture still had the old port list, so ngspice stopped
+   with an incomplete netlist in the middle of a critical-charge run. The fixture and its hold condition now drive
+   ISO low, as in standby.
+
+Timing block over its standby share
+   The first timing block with a clock-gated header leaked 145 nA at ff, 125 C, against 60 nA. A breakdown showed
+   that the header stack leaked 59 nA because its 54 um of driver pMOS at 0.13 um held the switched rail within
+   0.1 V of VDD, so the header's width hardly mattered. The line drivers and the header now take 0.2 um gates at
+   1.5 times the width, and the CLE and DLE gates narrower off devices, which brought the block to 115 nA at the
+   cost of 0.05 ns on PCH_N at ss. The 60 nA share is not met.
+
+Bitlines split far more than needed
+   With the final decoder the sense amplifiers fired on the fourth stage of the chain, when the bitlines had split
+   by 310 mV at ss and 734 mV at ff, which cost read access (3.02 ns at ss, 125 C) and power. The sense tap moved to
+   the third stage, and the least split is now 224 mV at ss, with read access at 2.78 ns.
+
+Pattern bench over its CPU limit
+   The whole-macro pattern took 24.5 CPU minutes at tt as one deck, over the 20 minutes of the plan, because the
+   inputs are now launched by 22 kit flip-flops and the control latches and timing block are larger than the first
+   cut's. It now runs as two halves at once, the checkerboard and its inverse, the second starting from the
+   checkerboard written.
+
+Hand runs with two threads
+   ngspice runs two threads unless told otherwise. Eight critical-charge searches run by hand at once took about 25
+   times longer each than one alone. Hand runs now set num_threads=1 in their .spiceinit, as signoff's own runs do.
+

@@ -4,7 +4,9 @@ Design review
 The plan of the macro was given, with the requirements alone, to reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults that they could show. The table keeps each finding, how
 serious it is, what was changed, and the bench or run that covers it. A second reading of the plan added the cases
-R13 to R17. Where a part is not built yet, the last column says so, and the case stands on the pending list.
+R13 to R17. After the first cut was measured the plan was revised (hardened control latches in place of the kit
+flip-flops, the read wordline closed at sense enable, new energy and standby budgets), and a reading of the revision
+added R18 to R23. Where a part is not built yet, the last column says so, and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +55,8 @@ R13 to R17. Where a part is not built yet, the last column says so, and the case
      - At fs, 125 C, 1.08 V the output latch and the data flip-flops hold only a few fC, and a strike on an
        address register during a write puts the data into another word.
      - serious
-     - Every latch of the column has rhigh in its feedback and is struck by the qcrit bench. The six control
-       registers remain kit cells (see R13).
+     - Every latch of the macro has rhigh in its feedback and is struck by the qcrit bench, the six control
+       latches included (see R13).
      - qcrit bench (rows qcrit, qcrit_double_exponential); the datasheet table is not built yet
    * - R7
      - The kit's fs corner skews the pMOS only half-way, so ss MOS with bcs rhigh at 125 C, 1.08 V gives about 18 fC
@@ -95,9 +97,10 @@ R13 to R17. Where a part is not built yet, the last column says so, and the case
        block then enables the write drivers, and D overwrites up to 16 bits. A strike on an address register during
        a write puts the data into a second word. The qcrit rows strike only the column, so they pass.
      - serious
-     - Not fixed in the first cut. The registers' own critical charge is measured by the qcrit_registers bench.
-       Hardening them with rhigh, or triplicating them, is open.
-     - open, on the pending list
+     - The kit flip-flops are replaced by six hardened control latches of the data latch's design, with rhigh in
+       their feedback and an asynchronous clear. No kit cell is left in the macro.
+     - qcrit bench, which strikes both nodes of every control latch in both states (rows qcrit,
+       qcrit_double_exponential)
    * - R14
      - RST_N falls 5 ns into a write of word 5. The cleared address selects row 0 while the wordline enable and the
        write pulse still stand, so word 0 takes word 5's data although reset must leave the array as it is.
@@ -126,3 +129,52 @@ R13 to R17. Where a part is not built yet, the last column says so, and the case
      - The model must take its figures from the block benches of the same CI run at the same corner, and the run
        must fail when the committed table differs from them by more than a stated tolerance.
      - model not built yet, on the pending list
+   * - R18
+     - With the kit flip-flops gone the macro holds no synthesised logic, and the revised plan took the logic and
+       flow rows out of the locked limits, which the requirements never allow.
+     - serious
+     - The rows stay locked. Their object is an interface block for the chip, triplicated, that launches the
+       macro's inputs on the falling edge.
+     - logic bench, reset test and flow script, not built yet, on the pending list
+   * - R19
+     - At ss, -40 C a read of word 3 is followed by a write of word 12. Latches that reopen once the last wordline
+       has closed would open when the read's wordline closes at sense enable, in the high phase, and row 12 would be
+       written with whatever D holds.
+     - serious
+     - The control and data latches open only while the clock is low, after the second tap of the delay chain.
+     - pattern bench, whose inputs are launched by kit flip-flops on the macro's clock and so change one
+       clock-to-Q after every rising edge, at every corner
+   * - R20
+     - A latch with rhigh in its feedback keeps the value of about 0.7 time constants before it closes, while its
+       storage node follows the input at once. Closing on the heavily loaded data enable, it would show a new
+       address to the decoder for a few hundred ps after the edge and then withdraw it, so a wordline would
+       glitch and WEN pulse.
+     - serious
+     - The control latches close on an enable of their own (CLE) with no other load, and drive the decoder and
+       timing block through an inverter from the gate node behind the resistor, so that a late input change never
+       reaches them. Setup, hold and reset recovery are measured at ss and ff.
+     - control_latch bench (figures in the design notes); pattern bench as for R19; the model's own checks are not
+       built yet, on the pending list
+   * - R21
+     - Counted from gate widths at tt, the timing lines (PCH_N, the data enable with 22 latches, WEN, SAE and a
+       separate isolation line) need about 0.9 pJ a cycle against 0.5 pJ, so the macro lands near 160 uW.
+     - serious
+     - Each line is sized to its load, counted from the netlist. The data latches open only on write cycles, the
+       read wordline closes at sense enable, and the sense amplifiers stay isolated during writes.
+     - power bench (row average_power), with the supply split in the design notes
+   * - R22
+     - At ff, 125 C, 1.32 V a pull-up sized for 45 uA leaks about 2 nA, so the cell could not meet its 3.9 nA line,
+       and the line drivers' wide pMOS at 0.13 um, off in standby, leak about 270 nA.
+     - serious
+     - The pull-up is sized by the measured critical charge, at a long gate. Both nMOS of the cell are 0.2 um wide,
+       because this kit's 0.15 um nMOS leaks more (2.2 nA against 1.7 nA). The line drivers sit behind a header
+       that is off while the clock is low.
+     - leakage bench (each block alone), standby bench (row standby_current), snm and qcrit benches
+   * - R23
+     - About 28 fC on the low WE node of a control latch holds WE high for about 0.3 ns without flipping the
+       latch, long enough to pulse the write drivers during a read. The read column also needs its sense tap about
+       0.9 ns earlier at ss.
+     - minor
+     - The control latches drive their loads from the gate node behind the resistor, which such a strike moves by
+       far less. The sense tap is placed from the least bitline split of the whole macro.
+     - qcrit bench (every control latch node); access bench, own row sense_split at every corner

@@ -4,11 +4,11 @@ DAWRA is a 256-bit static RAM macro, 16 words of 16 bits, on IHP SG13G2. It hold
 transceiver, where a flipped bit retunes the radio, so every storage node is hardened against single-event upset.
 Each cell is a 6T cell with an rhigh resistor in series with the gate of each inverter. A particle strike that pulls
 a storage node must then hold it past the resistor's time constant before the other inverter follows, and the
-critical charge rises from a few fC to tens of fC. The latches of the column (the data latch of the write driver and
-the output latch of the sense amplifier) are hardened the same way.
+critical charge rises from a few fC to tens of fC. Every latch of the macro is hardened the same way: the six control
+latches that hold CE, WE and A, the data latch of each write driver and the output latch of each sense amplifier.
 
 The macro runs a 50 MHz clock from 1.08 to 1.32 V and from -40 to 125 C. Every circuit is hand-written SPICE with
-sg13_lv devices and the kit's rhigh, and the control registers are kit flip-flops mapped by Yosys.
+sg13_lv devices and the kit's rhigh, and the macro holds no kit cell.
 
 ## Block diagram
 
@@ -16,15 +16,16 @@ sg13_lv devices and the kit's rhigh, and the control registers are kit flip-flop
   CLK CE WE A[3:0] RST_N
    |
  +-v--------------------+  CE, WE      +---------------------+
- | control registers    |------------->| timing              |
- | 6 kit flip-flops     |              | PCH_N DLE WEN SAE   |
- +----------+-----------+              +---+-------------+---+
-            | A, WE                        | WL_EN       | PCH_N DLE WEN SAE
- +----------v-----------+<-----------------+             v
- | row decoder          |  WL[15:0]     +------------------------------+
- | wordline drivers     |-------------->| 16 columns, each with        |<-- D[15:0]
- | row supply headers   |  VDDC[15:0]   | 16 hardened cells, precharge,|
- +----------------------+-------------->| write driver, sense amp      |--> Q[15:0]
+ | control latches      |------------->| timing              |
+ | 6 hardened latches   |<-------------| PCH_N WL_EN SAE ISO |
+ +----------+-----------+  CLE         | WEN DLE CLE         |
+            | A, WE                    +---+-------------+---+
+ +----------v-----------+<-----------------+             | PCH_N DLE WEN SAE ISO
+ | row decoder          |  WL_EN                         v
+ | wordline drivers     |  WL[15:0]     +------------------------------+
+ | row supply headers   |-------------->| 16 columns, each with        |<-- D[15:0]
+ +----------------------+  VDDC[15:0]   | 16 hardened cells, precharge,|
+                        +-------------->| write driver, sense amp      |--> Q[15:0]
                                         +------------------------------+
 ```
 
@@ -32,14 +33,21 @@ sg13_lv devices and the kit's rhigh, and the control registers are kit flip-flop
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock. CE, WE and A are captured at its rising edge, and D is latched at that edge. |
+| CLK | in | Clock. The control and data latches are open while CLK is low, after the wordline has closed, and close at its rising edge. |
 | CE | in | Chip enable, active high. With CE low the bitlines stay precharged and Q holds. |
-| WE | in | Write enable, active high. |
+| WE | in | Write enable, active high. It also opens the data latches while CLK is low. |
 | A[3:0] | in | Word address. |
-| D[15:0] | in | Write data. The data latches are open while CLK is low and close at its rising edge. |
+| D[15:0] | in | Write data, taken by the data latches on write cycles. |
 | Q[15:0] | out | Read data. It changes only on a read, and holds through writes and idle cycles. |
-| RST_N | in | Asynchronous reset of the control registers, active low. It closes an open wordline at once and leaves the array as it is. |
+| RST_N | in | Asynchronous clear of the control latches, active low. It closes an open wordline at once and leaves the array as it is. It must stay low for at least 12 ns. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
+
+The control latches keep what their inputs held about 0.7 resistor time constants before the rising edge, so an
+input must be stable at least 2.05 ns before the edge at ss, -40 C to be latched (the control_latch bench). Their
+outputs follow through the resistor. In an access run at ss, -40 C the latched WE crossed mid-rail 4.7 ns after the
+latches opened, which they do about 2 ns after the falling edge, so the inputs should be launched on the falling edge,
+as the interface block for the chip does. Inputs may change again at a kit flip-flop's clock-to-Q after the rising
+edge.
 
 ## Results
 
@@ -73,9 +81,9 @@ upsets at 7.8 fC at fs and 125 C (`signoff sim signoff/dawra.toml qcrit_register
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Yosys with `read_slang`,
-Python 3 with pytest, and `signoff`, the sign-off tool of this machine. Only a `signoff run` whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Python 3 with pytest, and
+`signoff`, the sign-off tool of this machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Run the main job, the whole-macro pattern at the typical corner:
 
@@ -83,25 +91,28 @@ Run the main job, the whole-macro pattern at the typical corner:
 make pattern
 ```
 
-Run the tests, which rebuild the generated files, run the pytest tests and `signoff run` on every configuration in
+Run the tests, which rebuild the generated stimuli, run the pytest tests and `signoff run` on every configuration in
 `signoff/`:
 
 ```
 make check
 ```
 
+These targets run outside CI: `make leakage` (the standby current of each block alone at ff, 125 C, 1.32 V),
+`make power-split` (average power by supply at tt) and `make crossings` (the shortest benches at the crossings of
+the specification's ranges, recorded in `doc/crossings.rst`).
+
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
-| `cells/` | one block a file: bitcell, precharge, write_driver, sense_amp, row_decoder, timing, the column and the macro, and the generated netlist of the control registers |
-| `rtl/` | the control registers in SystemVerilog |
+| `cells/` | one block a file: bitcell, precharge, write_driver, sense_amp, control_latch, row_decoder, timing, the column and the macro |
 | `benches/` | ngspice testbenches, the generated stimuli and the strike fixtures |
-| `tools/` | stimulus and read-back check, critical-charge bisection, noise margin, netlist generators |
+| `tools/` | stimulus, pattern runner and read-back check, critical-charge bisection, noise margin |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design notes and the design review |
-| `tests/` | pytest tests and their cases |
+| `offline/` | configurations used outside CI: the crossing corners (`make crossings`) and the benches of single blocks (`make blocks`, `make leakage`, `make power-split`) |
+| `doc/` | design notes, design review and crossings |
+| `tests/` | pytest tests, their cases and the planted faults |
 
-Generated files say so in their first lines: `cells/dawra_ctrl.sp` (`make ctrl`), `cells/row_decoder.sp` and its
-benches (`make decoder`), and `benches/stimuli/` (`make stimuli`). `make check` fails when a committed copy differs
-from a fresh build.
+The bench stimuli in `benches/stimuli/` are generated by `make stimuli` (`tools/pattern.py`) and say so in their
+first lines. `make check` fails when a committed copy differs from a fresh build.
