@@ -8,8 +8,9 @@ measured on 2026-12-22 and the sizes for every corner on 2026-12-23.
 First measurements
 ------------------
 
-The cell_leakage and pullup_current benches named in this section belong to the first cut. They were removed with
-the kit flip-flops, and the leakage bench took their place.
+The commands in this section are those of the first cut. The cell_leakage and pullup_current benches were removed
+with the kit flip-flops and the leakage bench took their place, column_cpu now sits in ``offline/blocks.toml``, and
+the pattern has since become a command bench of two halves.
 
 One cell and one kit flip-flop were measured at the standby corner before the array was built, because their
 leakage decides the gate lengths of the cell (``signoff sim signoff/dawra.toml cell_leakage --corner ff``, ff,
@@ -374,3 +375,12 @@ Hand runs with two threads
    ngspice runs two threads unless told otherwise. Eight critical-charge searches run by hand at once took about 25
    times longer each than one alone. Hand runs now set num_threads=1 in their .spiceinit, as signoff's own runs do.
 
+
+Pattern stopping at sf on an idle flip-flop
+   The inverse half of the pattern at sf stopped at 636 ns with a time step too small at the stack node between
+   the two feedback nMOS of the bench's CE launch flip-flop. CE stays high for the whole pattern, so while the
+   clock is high both devices are off and the node floats on the leakage of slow nMOS at -40 C. A tighter tolerance
+   (``reltol=1e-4``) got through but took 1.9 times the CPU time, which the CI run cannot afford. The half decks
+   now set ``rshunt=1e12``, a 1 Tohm path from every node to ground. Hand runs of the written decks with it gave
+   256 correct bits on both halves at sf and on the inverse half at tt, in 11.7 to 12.3 CPU minutes each, and the
+   Q samples of the inverse half at tt agree with those of the ``reltol=1e-4`` run within 0.1 uV.

@@ -52,32 +52,33 @@ edge.
 ## Results
 
 No block is drawn yet, so every figure below comes from the schematic. All were printed by the CI run of this
-version, `make check` with `signoff run signoff/dawra.toml` on 2026-12-22, which ended on `SIGNOFF OPEN`. A row that
-is not met stands in `signoff/pending` with its reason.
+version, `make check` with `signoff run signoff/dawra.toml` on 2026-12-23, which ended on `RUN_VERDICT`. A row that
+is not met stands in `signoff/pending` with its reason. The crossings of the specification's ranges are in
+`doc/crossings.rst`.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | at least 512 bits | 512 bits | tt | schematic | met |
-| function | at least 512 bits | 512 bits | every corner | schematic | met |
-| qcrit | at least 20 fC | 52.0 fC | fs, 125 C | schematic | met |
-| qcrit_stretch | at least 40 fC | 52.0 fC | fs, 125 C | schematic | met (stretch) |
-| qcrit_double_exponential | at least 20 fC | 50.4 fC | fs, 125 C | schematic | met (stretch) |
-| read_access | at most 5 ns | 3.54 ns | ss, 1.08 V, 125 C | schematic | met |
-| read_access_stretch | at most 3 ns | 3.54 ns | ss, 1.08 V, 125 C | schematic | missed (stretch) |
-| write_time | at most 8 ns | 6.88 ns | ss, 1.08 V, -40 C | schematic | met |
-| read_snm | at least 100 mV | 158 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
-| standby_current | at most 2 uA | 3.73 uA | ff, 1.32 V, 125 C | schematic | missed, pending |
-| average_power | at most 150 uW | 220 uW | tt | schematic | missed, pending |
+| function | at least 512 bits | FUNCTION_FIGURE | every corner | schematic | FUNCTION_STATUS |
+| qcrit | at least 20 fC | 42.49 fC | fs, 125 C | schematic | met |
+| qcrit_stretch | at least 40 fC | 42.49 fC | fs, 125 C | schematic | met (stretch) |
+| qcrit_double_exponential | at least 20 fC | 47.26 fC | fs, 125 C | schematic | met (stretch) |
+| read_access | at most 5 ns | 2.78 ns | ss, 1.08 V, 125 C | schematic | met |
+| read_access_stretch | at most 3 ns | 2.78 ns | ss, 1.08 V, 125 C | schematic | met (stretch) |
+| write_time | at most 8 ns | 7.52 ns | ss, 1.08 V, -40 C | schematic | met |
+| read_snm | at least 100 mV | 119.9 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
+| standby_current | at most 2 uA | 1.887 uA | ff, 1.32 V, 125 C | schematic | met |
+| average_power | at most 150 uW | 186.8 uW | tt | schematic | missed, pending |
 | model_agreement | at most 10% | none | | model | not built, pending |
 | logic and flow rows | | none | | | not built, pending |
-| write_margin (own) | at least 0 ns | 5.42 ns | sf, -40 C, 40 samples | schematic | met |
-| sa_offset (own) | within 50 mV | 44.0 mV (mean plus 3 sigma) | tt, 40 samples | schematic | met |
-| hold_snm (own) | at least 150 mV | 378 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
-| reset_write (own) | at least 16 bits | 16 bits | every corner | schematic | met |
+| write_margin (own) | at least 0 ns | 4.52 ns | sf, -40 C, 40 samples | schematic | met |
+| sa_offset (own) | within 50 mV | 44.6 mV (mean plus 3 sigma) | tt, 40 samples | schematic | met |
+| hold_snm (own) | at least 150 mV | 366.6 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
+| reset_write (own) | at least 32 bits | 32 bits | every corner | schematic | met |
+| sense_split (own) | at least 100 mV | 224.2 mV | ss | schematic | met |
 
-The pattern bench took 16.2 to 18.2 CPU minutes a corner in that run, inside the limit of 20, and the whole CI run
-took about 25 minutes on 8 cores. The six control registers are unhardened kit flip-flops, and their slave latch
-upsets at 7.8 fC at fs and 125 C (`signoff sim signoff/dawra.toml qcrit_registers --corner fs`).
+The two planted faults, a cell resistor drawn at 78 um and a sense amplifier pair at minimum length, were both
+caught in that run. PATTERN_CPU
 
 ## Getting started
 
