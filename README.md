@@ -52,14 +52,14 @@ edge.
 ## Results
 
 No block is drawn yet, so every figure below comes from the schematic. All were printed by the CI run of this
-version, `make check` with `signoff run signoff/dawra.toml` on 2026-12-23, which ended on `RUN_VERDICT`. A row that
+version, `make check` with `signoff run signoff/dawra.toml` on 2026-12-23, which ended on `SIGNOFF OPEN`. A row that
 is not met stands in `signoff/pending` with its reason. The crossings of the specification's ranges are in
 `doc/crossings.rst`.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | at least 512 bits | 512 bits | tt | schematic | met |
-| function | at least 512 bits | FUNCTION_FIGURE | every corner | schematic | FUNCTION_STATUS |
+| function | at least 512 bits | 512 bits | every corner | schematic | met |
 | qcrit | at least 20 fC | 42.49 fC | fs, 125 C | schematic | met |
 | qcrit_stretch | at least 40 fC | 42.49 fC | fs, 125 C | schematic | met (stretch) |
 | qcrit_double_exponential | at least 20 fC | 47.26 fC | fs, 125 C | schematic | met (stretch) |
@@ -78,7 +78,8 @@ is not met stands in `signoff/pending` with its reason. The crossings of the spe
 | sense_split (own) | at least 100 mV | 224.2 mV | ss | schematic | met |
 
 The two planted faults, a cell resistor drawn at 78 um and a sense amplifier pair at minimum length, were both
-caught in that run. PATTERN_CPU
+caught in that run. The pattern's two halves took 20.9 to 22.6 CPU minutes each, run side by side at every corner, and the
+whole CI run took 38 minutes on 8 cores.
 
 ## Getting started
 
