@@ -375,12 +375,12 @@ Hand runs with two threads
    ngspice runs two threads unless told otherwise. Eight critical-charge searches run by hand at once took about 25
    times longer each than one alone. Hand runs now set num_threads=1 in their .spiceinit, as signoff's own runs do.
 
-
 Pattern stopping at sf on an idle flip-flop
    The inverse half of the pattern at sf stopped at 636 ns with a time step too small at the stack node between
    the two feedback nMOS of the bench's CE launch flip-flop. CE stays high for the whole pattern, so while the
    clock is high both devices are off and the node floats on the leakage of slow nMOS at -40 C. A tighter tolerance
-   (``reltol=1e-4``) got through but took 1.9 times the CPU time, which the CI run cannot afford. The half decks
+   (``reltol=1e-4``) got through but took about twice the CPU time (25.8 against 12.3 CPU minutes for the inverse
+   half at sf), which the CI run cannot afford. The half decks
    now set ``rshunt=1e12``, a 1 Tohm path from every node to ground. Hand runs of the written decks with it gave
    256 correct bits on both halves at sf and on the inverse half at tt, in 11.7 to 12.3 CPU minutes each, and the
    Q samples of the inverse half at tt agree with those of the ``reltol=1e-4`` run within 0.1 uV.

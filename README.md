@@ -78,8 +78,9 @@ is not met stands in `signoff/pending` with its reason. The crossings of the spe
 | sense_split (own) | at least 100 mV | 224.2 mV | ss | schematic | met |
 
 The two planted faults, a cell resistor drawn at 78 um and a sense amplifier pair at minimum length, were both
-caught in that run. The pattern's two halves took 20.9 to 22.6 CPU minutes each, run side by side at every corner, and the
-whole CI run took 38 minutes on 8 cores.
+caught in that run. The pattern's two halves took 20.9 to 22.6 CPU minutes each under the CI run's load, run side by
+side at every corner, so a corner takes about twice the 20 CPU minutes that the plan gave the pattern. The whole CI
+run took 38 minutes on 8 cores.
 
 ## Getting started
 
