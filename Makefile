@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_high,ff_cold_low,ss_bcs,ff_wcs
 
-.PHONY: all build stimuli generated test signoff check pattern leakage power-split blocks crossings clean
+.PHONY: all build stimuli layout layout-picture generated test signoff check pattern leakage power-split blocks crossings clean
 
 all: check
 
@@ -15,6 +15,14 @@ stimuli: tools/pattern.py
 	mkdir -p benches/stimuli
 	python3 tools/pattern.py stimuli benches/stimuli
 
+# draw the column and its cells into build/layout
+layout:
+	python3 layout/column.py build/layout
+
+# picture of the column for the README
+layout-picture: layout
+	python3 layout/render.py build/layout/column.gds doc/figures/column.png
+
 # fail when a committed generated file differs from a fresh build
 generated: build
 	git diff --exit-code -- benches/stimuli
@@ -22,7 +30,7 @@ generated: build
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
@@ -32,25 +40,25 @@ signoff:
 check: generated test signoff
 
 # main job: the whole-macro pattern at the typical corner
-pattern:
+pattern: layout
 	signoff sim signoff/dawra.toml pattern --corner tt
 
 # standby current of each block alone at the standby corner
-leakage:
+leakage: layout
 	signoff sim offline/blocks.toml leakage --corner ff
 
 # average power with the supply split by block
-power-split:
+power-split: layout
 	signoff sim offline/blocks.toml power_split --corner tt
 
 # benches of single blocks, outside CI
-blocks:
+blocks: layout
 	signoff sim -j $(JOBS) --out build/blocks/timing offline/blocks.toml control_latch timing row_decoder sense_amp --corner tt,ss,ff
 	signoff sim -j $(JOBS) --out build/blocks/leakage offline/blocks.toml control_latch_leakage row_decoder_leakage leakage --corner ff
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 # The write margin bench sets the wcs sheet resistance itself, so it runs at the wcs crossings only.
-crossings:
+crossings: layout
 	signoff sim -j $(JOBS) --out build/crossings/hardness offline/crossings.toml qcrit snm access standby --corner $(CROSSINGS)
 	signoff sim -j $(JOBS) --out build/crossings/write offline/crossings.toml write_margin --corner ss_hot_high,ff_wcs
 

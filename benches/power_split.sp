@@ -30,12 +30,7 @@ XTIM CLK CE_Q WE_Q WE RST_N PCH_N WL_EN SAE ISO WEN DLE CLE VDDT VSS timing
 XDEC AQ0 AQ1 AQ2 AQ3 AN0 AN1 AN2 AN3 WL_EN WE_Q WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15 VDDR VSS row_decoder
 
-* control lines across 16 columns of 12 um
-XWPCH PCH_N VSS cparasitic c=40f
-XWDLE DLE VSS cparasitic c=40f
-XWWEN WEN VSS cparasitic c=40f
-XWSAE SAE VSS cparasitic c=40f
-XWISO ISO VSS cparasitic c=40f
+* clock enable of the control latches
 XWCLE CLE VSS cparasitic c=20f
 
 * latch outputs to the decoder and the timing block

@@ -22,10 +22,6 @@ XCELL13 BL BLB WL13 VDDC13 VDD VSS bitcell
 XCELL14 BL BLB WL14 VDDC14 VDD VSS bitcell
 XCELL15 BL BLB WL15 VDDC15 VDD VSS bitcell
 
-* bitline wire, 16 cells of 12 um
-XWBL BL VSS cparasitic c=40f
-XWBLB BLB VSS cparasitic c=40f
-
 * periphery
 XPCH BL BLB PCH_N VDD precharge
 XWD D DLE WEN BL BLB VDD VSS write_driver

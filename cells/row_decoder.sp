@@ -112,9 +112,8 @@ XGNY WLB Y GM VSS sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u 
 XGNX GM X VG VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ on before the access, less width than XGNY keeps the A1:A0 line light
 
 * wordline driver
-XDP WL WLB VWL VDD sg13_lv_pmos w=2.8u l=0.13u as=0.84p ad=0.84p ps=6.2u pd=6.2u $ 32 access gates and 40 fF of wire
+XDP WL WLB VWL VDD sg13_lv_pmos w=2.8u l=0.13u as=0.84p ad=0.84p ps=6.2u pd=6.2u $ 32 access gates and the wordline drawn across 16 cells, about 90 fF of wire
 XDN WL WLB VSS VSS sg13_lv_nmos w=1.1u l=0.13u as=0.33p ad=0.33p ps=2.8u pd=2.8u $ wordline down within 0.46 ns of WL_EN at ss
-XWWL WL VSS cparasitic c=40f
 
 * strong header gate
 * H follows the wordline only on writes. H and the wordline both sit at 0 V in standby,
@@ -125,7 +124,6 @@ XHN2 H WLB VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 
 * row supply headers
 XHS VDDC H VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ with XHW, row within 51 mV of VDD against a struck cell's 40 uA at ss 125 C
-XHW VDDC VSS VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u $ always on, 140 to 170 uA at tt limits the pull-ups' fight on a write; a fourteenth of the gate area of 3u/0.5u, whose gate leakage would cost 14 nA
-XWVDDC VDDC VSS cparasitic c=40f
+XHW VDDC VSS VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u $ always on; limits the pull-ups' fight on a write, and with the drawn cells brings the row back within 7.6 ns of the clock at ss -40 C
 
 .ends row_decoder_row

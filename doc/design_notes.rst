@@ -2,8 +2,10 @@ Design notes
 ============
 
 These notes keep the measurements that set the sizes of the macro, and each design failure met on the way with its
-cause and its fix. Every figure names the command that made it, and each ran on the schematic. The first cut was
-measured on 2026-12-22 and the sizes for every corner on 2026-12-23.
+cause and its fix. Every figure names the command that made it. Figures before the section on the drawn column ran on
+the schematic, and those in it on the extracted bitcell, precharge, write driver and sense amplifier with the
+decoder, timing block and control latches as schematics. The first cut was measured on 2026-12-22, and the sizes
+for every corner and the drawn column on 2026-12-23.
 
 First measurements
 ------------------
@@ -263,6 +265,87 @@ Every hardened latch node carries the resistor's end capacitance, so a data latc
 costs about 37 fJ, and the power bench flips all 16 of each on every write and every read, about 30 uW together.
 The row stays on the pending list.
 
+Drawn column
+------------
+
+``layout/column.py`` draws the bitcell, precharge, write driver and sense amplifier with the kit's MOS and rhigh
+PCells, and abuts them into the column: write driver at the bottom, sense amplifier, 16 cells and the precharge on
+top. Each leaf cell is a stack of bands. A band is one row of single-finger devices, each with its gate contacted
+above the active, and a channel of Metal3 tracks over it, one a net. Metal2 stubs drop from every terminal to its
+track, a net in two bands is joined by a Metal4 strap, and BL, BLB, VDD, VSS, Q and D run through every cell on
+Metal4 at fixed x. Two stacked devices whose middle node has no other connection share it on Metal1. Each latch
+resistor is two rhigh bars end to end in one row across the cell, so the two resistors of a latch have one shape
+and orientation, and each inverter sits at the end of the bar that drives its gate. The sense amplifier's input
+and load pairs are split in two and placed ABBA between dummies. Every band holds its own substrate or well tie.
+
+The column is 32.6 by 206.84 um (6743 um2): cells 9.66 um tall, precharge 2.26 um, write driver 19.95 um and sense
+amplifier 30.07 um (``signoff run signoff/column.toml``, which passed DRC, LVS and the row column_write_read at
+every corner). Per column, the extraction gave 5.4 fF on each wordline, 2.8 fF on each row supply, 19 fF on DLE,
+10 fF on WEN, 16 fF on SAE and 11 fF on ISO, where the schematic had carried 40 fF for each line across all 16
+columns.
+
+The drawn column changed these sizes, each checked with ``signoff sim signoff/dawra.toml BENCH --corner C``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Reason
+   * - bitcell, data latch, output latch
+     - rhigh 52 um to 20 um (two bars of 10 um)
+     - the drawn gate nodes carry 4 to 5.5 fF of wiring, about as much as the gates themselves
+   * - row decoder
+     - always-on row header 0.8 um to 1.2 um
+     - the row supply recovers after the write of 16 drawn cells
+   * - timing block
+     - DLE pull-up stack about five times stronger, line drivers and header about twice as wide
+     - the drawn lines of 16 columns load DLE with about 420 fF and SAE with about 450 fF
+   * - sense amplifier
+     - SAEB inverter nMOS 0.3 um to 0.6 um
+     - the drawn SAEB net
+
+With these, write time at ss, -40 C is 7.59 ns, read access at ss, 1.08 V is 4.47 ns at 125 C, the least critical
+charge at fs, 125 C is 48.9 fC (47.0 fC double exponential), sa_offset is 45.4 mV (mean plus 3 sigma of 40
+samples), and the column writes and reads back both values at every corner. Rows that moved by more than 10% from
+the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Cause
+   * - read_access
+     - 2.78 ns
+     - 4.47 ns
+     - the sense latch nodes carry about 28 fF, the output latch nodes 14 fF and the detector outputs 7 to 10 fF
+       of drawn wiring, so the latch resolves and writes its output stage more slowly; the 5 ns row is met and the
+       3 ns stretch row is listed in ``signoff/pending``
+   * - qcrit
+     - 42.49 fC
+     - 48.9 fC
+     - the drawn storage and gate nodes add capacitance, which more than offsets the shorter resistor
+   * - sense_split
+     - 224.2 mV
+     - 139.2 mV
+     - the wider SAE driver fires the sense amplifiers earlier on their drawn load, so the bitlines split less
+
+The drawn column costs power and leakage. Average power at tt rose from 186.8 to 333.3 uW (``signoff sim
+signoff/dawra.toml power --corner tt``), and stays on the pending list. The supply split (``signoff sim
+offline/blocks.toml power_split --corner tt``) gives 182.8 uW in the columns (91.8 on the schematic), 115.5 uW in
+the timing block and its lines (67.2), 30.3 uW in the decoder and row supplies (23.1) and 4.6 uW in the control
+latches. The columns now switch their drawn internal nodes, about 28 fF on each sense latch node, and the lines of
+16 drawn columns, and the timing block drives those lines with twice the width. The standby current at ff, 125 C, 1.32 V is
+1.949 uA against 2 uA (``signoff sim signoff/dawra.toml standby --corner ff``), and the leakage bench gives 179 nA
+for the timing block, whose wider line drivers and header hold more off width, 75.8 nA for the decoder and
+25.3 nA for one column (``signoff sim offline/blocks.toml leakage --corner ff``). The write margin at sf, -40 C
+over 40 samples is 4.64 ns (``signoff sim signoff/dawra.toml write_margin --corner sf``).
+
+The offline block benches (``offline/blocks.toml``) still load the timing block and the decoder with the
+schematic's estimated lines, so their delays are not those of the drawn column.
+
 Design failures
 ---------------
 
@@ -384,3 +467,25 @@ Pattern stopping at sf on an idle flip-flop
    now set ``rshunt=1e12``, a 1 Tohm path from every node to ground. Hand runs of the written decks with it gave
    256 correct bits on both halves at sf and on the inverse half at tt, in 11.7 to 12.3 CPU minutes each, and the
    Q samples of the inverse half at tt agree with those of the ``reltol=1e-4`` run within 0.1 uV.
+
+Sense amplifier resolving the wrong way after extraction
+   The first drawn sense amplifier read a 0 as a 1 at tt in a single-column run, with 120 mV of split at SAE. Its
+   SN track ran beside the SAE and ISO tracks and coupled 5.8 and 3.2 fF to them, against 0.3 and 0.2 fF on SNB,
+   so the rising enables kicked SN up by several hundred mV. The latch nodes now take the lowest tracks of their
+   bands between supply tracks, with the tail under them, their straps sit beside the supply lines, and both run
+   over the same span in every band. A remaining 4 fF difference between SN and SNB gave a systematic offset of
+   about 35 mV and sa_offset of 61.4 mV, which the matched spans brought to 45.4 mV.
+
+Data latches left half open by a slow DLE
+   With the drawn write drivers, DLE carried about 420 fF, and its pull-up, three pMOS in series with a 0.5 um gate
+   on the WE input, took about 5 ns to raise it at ss. The data latches resolved only part way before the edge, and
+   the whole macro wrote the old data. The stack is now about five times stronger.
+
+Write time doubled by the drawn gate nodes
+   The first drawn cell kept the 52 um resistors of the schematic, folded as two bars one above the other, and
+   its gate nodes ran about 10 um of track beside other nodes. Write time at ss, -40 C was 15.7 ns, and the row
+   supply also recovered slowly, because it ran beside the VDD track. The row supply now has free tracks on both
+   sides, each inverter sits at the end of the bar that drives its gate, and the resistors were shortened. Write
+   time was 9.34 ns with 26 um, 8.86 ns with 20 um, 8.61 ns with 26 um and a 1.2 um row header, 8.08 ns with
+   both, and 7.59 ns once the gate-node tracks also had free neighbours (variants of ``signoff sim
+   signoff/dawra.toml write --corner ss`` in copies of the project).

@@ -82,6 +82,30 @@ caught in that run. The pattern's two halves took 20.9 to 22.6 CPU minutes each 
 side at every corner, so a corner takes about twice the 20 CPU minutes that the plan gave the pattern. The whole CI
 run took 38 minutes on 8 cores.
 
+## Layout
+
+One column is drawn by `layout/column.py` with the kit's MOS and rhigh PCells: the write driver at the bottom, the
+sense amplifier, 16 cells and the precharge, abutted. `make layout` writes the GDS of each cell and of the column into
+`build/layout/`, and `signoff run signoff/column.toml` checks them with the kit's DRC deck, matches them by LVS,
+extracts their capacitance and writes and reads back one cell of the extracted column at every corner. The picture
+below lies on its side, write driver on the left (`make layout-picture`).
+
+![DAWRA column](doc/figures/column.png)
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| bitcell | 32.6 x 9.66 | 315 |
+| precharge | 32.6 x 2.26 | 74 |
+| write driver | 32.6 x 19.95 | 650 |
+| sense amplifier | 32.6 x 30.07 | 981 |
+| column | 32.6 x 206.84 | 6743 |
+
+Each cell is wide because each of its two resistors is 20 um of rhigh, drawn as two bars end to end across it. The
+16 columns take 0.108 mm2. The decoder, timing block and control latches are not drawn. Placed as a strip of about
+30 um beside the rows and one of about 30 um under the columns, the macro would take about 0.13 mm2, about 500 um2 a
+bit. The kit's smallest SRAM macro with 16-bit words, RM_IHPSG13_1P_256x16_c2_bm_bist, holds 4096 bits in
+236.8 by 118.78 um (0.028 mm2, about 7 um2 a bit), unhardened.
+
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Python 3 with pytest, and
@@ -101,7 +125,7 @@ Run the tests, which rebuild the generated stimuli, run the pytest tests and `si
 make check
 ```
 
-These targets run outside CI: `make leakage` (the standby current of each block alone at ff, 125 C, 1.32 V),
+`make check` draws the column first (`make layout`). These targets run outside CI: `make leakage` (the standby current of each block alone at ff, 125 C, 1.32 V),
 `make power-split` (average power by supply at tt) and `make crossings` (the shortest benches at the crossings of
 the specification's ranges, recorded in `doc/crossings.rst`).
 
@@ -110,9 +134,10 @@ the specification's ranges, recorded in `doc/crossings.rst`).
 | Folder | Content |
 |---|---|
 | `cells/` | one block a file: bitcell, precharge, write_driver, sense_amp, control_latch, row_decoder, timing, the column and the macro |
+| `layout/` | the script that draws the column and its cells, and the one that draws its picture |
 | `benches/` | ngspice testbenches, the generated stimuli and the strike fixtures |
 | `tools/` | stimulus, pattern runner and read-back check, critical-charge bisection, noise margin |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (`dawra.toml` for the macro, `column.toml` for the drawn column), the locked limits and the list of open items |
 | `offline/` | configurations used outside CI: the crossing corners (`make crossings`) and the benches of single blocks (`make blocks`, `make leakage`, `make power-split`) |
 | `doc/` | design notes, design review and crossings |
 | `tests/` | pytest tests, their cases and the planted faults |
