@@ -276,7 +276,8 @@ track, a net in two bands is joined by a Metal4 strap, and BL, BLB, VDD, VSS, Q 
 Metal4 at fixed x. Two stacked devices whose middle node has no other connection share it on Metal1. Each latch
 resistor is two rhigh bars end to end in one row across the cell, so the two resistors of a latch have one shape
 and orientation, and each inverter sits at the end of the bar that drives its gate. The sense amplifier's input
-and load pairs are split in two and placed ABBA between dummies. Every band holds its own substrate or well tie.
+and load pairs are split in two and placed ABBA between dummies. Every band holds a substrate tie beside its nMOS
+and a well tie beside its pMOS. The precharge holds pMOS only, so it has a well tie and no substrate tie.
 
 The column is 32.6 by 206.84 um (6743 um2): cells 9.66 um tall, precharge 2.26 um, write driver 19.95 um and sense
 amplifier 30.07 um (``signoff run signoff/column.toml``, which passed DRC, LVS and the row column_write_read at
@@ -327,6 +328,10 @@ the schematic:
      - 42.49 fC
      - 48.9 fC
      - the drawn storage and gate nodes add capacitance, which more than offsets the shorter resistor
+   * - average_power
+     - 186.8 uW
+     - 333.3 uW
+     - the drawn lines of 16 columns, the wired latch nodes and the wider line drivers, split below
    * - sense_split
      - 224.2 mV
      - 139.2 mV
@@ -489,3 +494,9 @@ Write time doubled by the drawn gate nodes
    time was 9.34 ns with 26 um, 8.86 ns with 20 um, 8.61 ns with 26 um and a 1.2 um row header, 8.08 ns with
    both, and 7.59 ns once the gate-node tracks also had free neighbours (variants of ``signoff sim
    signoff/dawra.toml write --corner ss`` in copies of the project).
+
+Two drawings of the column at once
+   The first CI run with the drawn column failed the planted fault short_sense_pair, because its build, ``make
+   layout`` in a copy of the project, stopped while the kit's PCell library loaded. The library writes a
+   preprocessed module to the temporary folder and removes it again, and the build of the other fault did the same
+   at the same moment. ``layout/column.py`` now gives the library a temporary folder of its own.

@@ -1,8 +1,16 @@
 #!/usr/bin/env python3
 # DAWRA column layout
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes and removes a preprocessed module under the temporary
+# folder as it loads, so two drawings at once race on that file. Give each its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dawra-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 PYCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api/source/python")]
