@@ -51,36 +51,43 @@ edge.
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematic. All were printed by the CI run of this
-version, `make check` with `signoff run signoff/dawra.toml` on 2026-12-23, which ended on `SIGNOFF OPEN`. A row that
-is not met stands in `signoff/pending` with its reason. The crossings of the specification's ranges are in
-`doc/crossings.rst`.
+The bitcell, precharge, write driver and sense amplifier are drawn, and every bench of the macro simulates their
+extracted netlists with the decoder, timing block and control latches as schematics. The Source column says so:
+"extracted column" means that the row's circuit is the drawn column with schematic control, and "schematic" only
+where no drawn block takes part. The figures were printed by the CI run of commit 3f12b66 on 2026-12-23, `make
+check` with `signoff run` on `signoff/column.toml` (`SIGNOFF PASS`) and `signoff/dawra.toml` (every row as below).
+That run stopped on the build of one planted fault, for a cause in the layout script that the next commit mended
+(see the design notes), and the circuits did not change after it. A row that is not met stands in `signoff/pending`
+with its reason. The crossings in `doc/crossings.rst` were run on the schematic, before the column was drawn.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 bits | tt | schematic | met |
-| function | at least 512 bits | 512 bits | every corner | schematic | met |
-| qcrit | at least 20 fC | 42.49 fC | fs, 125 C | schematic | met |
-| qcrit_stretch | at least 40 fC | 42.49 fC | fs, 125 C | schematic | met (stretch) |
-| qcrit_double_exponential | at least 20 fC | 47.26 fC | fs, 125 C | schematic | met (stretch) |
-| read_access | at most 5 ns | 2.78 ns | ss, 1.08 V, 125 C | schematic | met |
-| read_access_stretch | at most 3 ns | 2.78 ns | ss, 1.08 V, 125 C | schematic | met (stretch) |
-| write_time | at most 8 ns | 7.52 ns | ss, 1.08 V, -40 C | schematic | met |
-| read_snm | at least 100 mV | 119.9 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
-| standby_current | at most 2 uA | 1.887 uA | ff, 1.32 V, 125 C | schematic | met |
-| average_power | at most 150 uW | 186.8 uW | tt | schematic | missed, pending |
+| function_typical | at least 512 bits | 512 bits | tt | extracted column | met |
+| function | at least 512 bits | 512 bits | every corner | extracted column | met |
+| qcrit | at least 20 fC | 48.9 fC | fs, 125 C | extracted column | met |
+| qcrit_stretch | at least 40 fC | 48.9 fC | fs, 125 C | extracted column | met (stretch) |
+| qcrit_double_exponential | at least 20 fC | 47.0 fC | fs, 125 C | extracted column | met (stretch) |
+| read_access | at most 5 ns | 4.54 ns | ss, 1.08 V, 125 C | extracted column | met |
+| read_access_stretch | at most 3 ns | 4.54 ns | ss, 1.08 V, 125 C | extracted column | missed (stretch), pending |
+| write_time | at most 8 ns | 7.61 ns | ss, 1.08 V, -40 C | extracted column | met |
+| read_snm | at least 100 mV | 110.3 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
+| standby_current | at most 2 uA | 1.949 uA | ff, 1.32 V, 125 C | extracted column | met |
+| average_power | at most 150 uW | 333.3 uW | tt | extracted column | missed, pending |
 | model_agreement | at most 10% | none | | model | not built, pending |
 | logic and flow rows | | none | | | not built, pending |
-| write_margin (own) | at least 0 ns | 4.52 ns | sf, -40 C, 40 samples | schematic | met |
-| sa_offset (own) | within 50 mV | 44.6 mV (mean plus 3 sigma) | tt, 40 samples | schematic | met |
-| hold_snm (own) | at least 150 mV | 366.6 mV | ff, 1.08 V, 125 C, 40 samples | schematic | met |
-| reset_write (own) | at least 32 bits | 32 bits | every corner | schematic | met |
-| sense_split (own) | at least 100 mV | 224.2 mV | ss | schematic | met |
+| column_write_read (column) | at least 2 bits | 2 bits | every corner | extracted column alone | met |
+| write_margin (own) | at least 0 ns | 4.64 ns | sf, -40 C, 40 samples | extracted column | met |
+| sa_offset (own) | within 50 mV | 45.4 mV (mean plus 3 sigma) | tt, 40 samples | extracted sense amplifier | met |
+| hold_snm (own) | at least 150 mV | 362.0 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
+| reset_write (own) | at least 32 bits | 32 bits | every corner | extracted column | met |
+| sense_split (own) | at least 100 mV | 138.7 mV | ss | extracted column | met |
 
-The two planted faults, a cell resistor drawn at 78 um and a sense amplifier pair at minimum length, were both
-caught in that run. The pattern's two halves took 20.9 to 22.6 CPU minutes each under the CI run's load, run side by
-side at every corner, so a corner takes about twice the 20 CPU minutes that the plan gave the pattern. The whole CI
-run took 38 minutes on 8 cores.
+The drawn column moved read access, critical charge, sense split and average power by more than 10% from the
+schematic, and the design notes give each cause. The planted faults are a latch resistor drawn twice as long and a
+sense amplifier pair at minimum length, both in the layout script and the schematics, and an n-well drawn short of
+its tie, which LVS of `signoff/column.toml` caught. The pattern's two halves took 25.4 to 28.8 CPU minutes each under
+the CI run's load, side by side at every corner, so a corner takes about 51 to 58 CPU minutes against the 20 that
+the plan gave the pattern. The whole CI run took 49 minutes on 8 cores.
 
 ## Layout
 
