@@ -124,6 +124,6 @@ XHN2 H WLB VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 
 * row supply headers
 XHS VDDC H VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ with XHW, row within 51 mV of VDD against a struck cell's 40 uA at ss 125 C
-XHW VDDC VSS VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u $ always on; limits the pull-ups' fight on a write, and with the drawn cells brings the row back within 7.6 ns of the clock at ss -40 C
+XHW VDDC VSS VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u $ always on; limits the pull-ups' fight on a write, and 1.2 um rather than 0.8 um lets the row of drawn cells recover in time for the 8 ns write at ss -40 C
 
 .ends row_decoder_row

@@ -28,19 +28,19 @@ XHDR VDDL HEADN VDD VDD sg13_lv_pmos w=40u l=0.2u ng=20 as=12p ad=12p ps=80.6u p
 
 * release precharge
 XPCHX PCHX CLK CLKH CE VDD VSS timing_oai21 wpa=1u wpc=0.3u wna=3u wnb=0.3u wnc=3u $ switches the PCH_N driver about 0.08 ns after CLK at ss
-XPCH PCH_N PCHX VDDL VDD VSS timing_drive wp=30u np=15 wn=1u $ 16 drawn precharge cells, about 190 fF, within 0.35 ns at ss through the header; the fall at the hold tap has no tight limit
+XPCH PCH_N PCHX VDDL VDD VSS timing_drive wp=30u np=15 wn=1u $ widened with ISO, WEN and SAE for the lines drawn across 16 columns; the fall at the hold tap has no tight limit
 
 * isolate the sense amplifiers
 XISOX ISOX CLK CE WE CLKS VDD VSS timing_oai211 wpa=1u wpb=0.3u wpc=0.5u wn=3u wnd=1u $ fast on writes; the tap branch follows the sense tap on reads
-XISO ISO ISOX VDDL VDD VSS timing_drive wp=24u np=12 wn=0.8u $ 16 drawn sense amplifiers, about 200 fF, within 0.35 ns at ss
+XISO ISO ISOX VDDL VDD VSS timing_drive wp=24u np=12 wn=0.8u $ as XPCH
 
 * enable the write drivers
 XWENX WENX CLK CE WE VDD VSS timing_nand3 wp=0.6u wn=2u $ weaker than XISOX, so that WEN follows ISO by about 0.09 ns at ss
-XWEN WEN WENX VDDL VDD VSS timing_drive wp=36u np=18 wn=2.5u $ 16 drawn write drivers, about 260 fF, within 0.45 ns at ss; the nMOS closes WEN well ahead of precharge
+XWEN WEN WENX VDDL VDD VSS timing_drive wp=36u np=18 wn=2.5u $ as XPCH; the nMOS closes WEN well ahead of precharge
 
 * fire the sense amplifiers
 XSAEX SAEX CLK RDEN CLKS VDD VSS timing_nand3 wp=0.6u wn=2u $ its delay is part of the calibrated SAE time
-XSAE SAE SAEX VDDL VDD VSS timing_drive wp=40u np=20 wn=1.5u $ SAE rises in about 0.3 ns (10 to 90%) on 16 drawn sense amplifiers, about 450 fF, at ss
+XSAE SAE SAEX VDDL VDD VSS timing_drive wp=40u np=20 wn=1.5u $ as XPCH
 
 * open the wordline after precharge, close it at SAE on reads
 * WL_EN runs beside PCH_N rather than from it, and only the weaker WLX keeps it behind PCH_N (by about 0.09 ns
@@ -53,7 +53,7 @@ XWL WL_EN WLX RST VDDL VDD VSS timing_drive_rst wp=12u np=6 wn=2u wnr=1u $ 55 fF
 XCLE CLE CLK CLKH RST VDD VSS timing_nor3s wp=2u np=1 lp=0.13u wpc=2u npc=1 lpc=0.13u wna=2u wnb=0.3u wnc=1u $ 45 fF down within 0.25 ns of CLK and 0.3 ns of RST_N at ss
 
 * enable the data latches
-XDLE DLE CLK CLKH WEI VDD VSS timing_nor3s wp=8u np=4 lp=0.13u wpc=4u npc=2 lpc=0.2u wna=6u wnb=0.3u wnc=1u $ 16 drawn write drivers, about 420 fF, down within 0.3 ns and up within 1.5 ns at ss, so that the data latches resolve while CLK is low
+XDLE DLE CLK CLKH WEI VDD VSS timing_nor3s wp=8u np=4 lp=0.13u wpc=4u npc=2 lpc=0.2u wna=6u wnb=0.3u wnc=1u $ a five times stronger pull-up than the first cut, so that the data latches of 16 drawn write drivers resolve while CLK is low at ss
 
 .ends timing
 

@@ -46,6 +46,13 @@ BAR = 0.72
 STRAPS = [x / 10 for x in range(40, int(WIDTH * 10) - 30, 10) if all(abs(x / 10 - line) > 0.5 for line, _ in LINES.values())]
 
 
+def pin(layout, cell, layer, x, y, text):
+    """A port: a small pin box with its name, on the metal's pin purpose."""
+    index = layout.layer(LAYERS[layer][0], PIN)
+    cell.shapes(index).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    cell.shapes(index).insert(pya.DText(text, x, y))
+
+
 class Cell:
     """A leaf cell: bands of devices, each under its own channel of Metal3 tracks."""
 
@@ -70,8 +77,9 @@ class Cell:
 
     def label(self, layer, x, y, text, port=False):
         if port:
-            self.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1, PIN)
-        self.cell.shapes(self.layer(layer, PIN if port else TEXT)).insert(pya.DText(text, x, y))
+            pin(self.layout, self.cell, layer, x, y, text)
+        else:
+            self.cell.shapes(self.layer(layer, TEXT)).insert(pya.DText(text, x, y))
 
     def via(self, cut, x, y):
         half = VIA / 2
@@ -150,10 +158,14 @@ class Cell:
         if resistors:
             self.resistors(resistors)
 
+    def stacked(self, lower, upper):
+        """True where the drain of one device is the source of the next and nothing else."""
+        return (lower is not None and upper is not None and len(lower) == 6 and len(upper) == 6
+                and lower[0] == upper[0] and lower[5] == upper[3] and self.counts[lower[5]] == 2)
+
     def band(self, devices, order=()):
         band = len({t[0] for t in self.terminals})
         y = self.top + (0.45 if any(d[0] in ("pmos", "ntap") for d in devices) else 0.3)
-        counts = self.counts
 
         x = FIRST
         previous = None
@@ -175,10 +187,8 @@ class Cell:
                 continue
             _, w, l, source, gate, drain = device
             following = devices[index + 1] if index + 1 < len(devices) else None
-            joined = (following is not None and len(following) == 6 and following[0] == kind
-                      and following[3] == drain and counts[drain] == 2)
-            link = right if (previous is not None and len(previous) == 6 and previous[0] == kind
-                             and previous[5] == source and counts[source] == 2) else None
+            joined = self.stacked(device, following)
+            link = right if self.stacked(previous, device) else None
             right = self.mos(band, kind, w, l, x + 0.35, y, source, gate, None if joined else drain, link)
             if kind == "pmos":
                 wells.append((x + 0.35, right.right + 0.07))
@@ -463,7 +473,8 @@ def sense_amp(layout):
                 1: ["VDD#2", "VSS", "SN", "VDD", "SNB", "VSS#2", None, "SAE", None, "SAEB", None, "SNX", None, "SNBX"],
                 2: ["SNX", None, "SNBX", None, "SAE", None, "SAEB"],
                 3: ["VSS#2", "VSS", "SN", "VDD", "SNB", "VDD#2", None, "SAE", None, "SAEB"]})
-    # Put the latch straps beside the supply lines, with no signal strap next to them.
+    # Fix the latch straps beside the supply lines, and keep SAE from SAEB and each detector
+    # output from the other.
     cell.route(["BL", "BLB", "VDD", "VSS", "Q"], STRAPS,
                fixed={"SN": 12.0, "SNB": 16.0, "SAE": 4.0, "SAEB": 26.5, "SNX": 6.5, "SNBX": 9.0},
                matched=[("SN", "SNB")])
@@ -489,15 +500,12 @@ def column(layout, leaves):
                 text = net
             else:
                 continue
-            top.shapes(layout.layer(30, PIN)).insert(pya.DBox(0.2, y + track - 0.1, 0.4, y + track + 0.1))
-            top.shapes(layout.layer(30, PIN)).insert(pya.DText(text, 0.3, y + track))
+            pin(layout, top, "metal3", 0.3, y + track, text)
         if name == "bitcell":
             row += 1
         y += leaf.height()
     for net in ("D", "Q", "VDD", "VSS"):
-        x = LINES[net][0]
-        top.shapes(layout.layer(50, PIN)).insert(pya.DBox(x - 0.1, 0.2, x + 0.1, 0.4))
-        top.shapes(layout.layer(50, PIN)).insert(pya.DText(net, x, 0.3))
+        pin(layout, top, "metal4", LINES[net][0], 0.3, net)
     top.shapes(layout.layer(*LAYERS["boundary"])).insert(pya.DBox(0, 0, WIDTH, y))
     return top
 
