@@ -500,3 +500,8 @@ Two drawings of the column at once
    layout`` in a copy of the project, stopped while the kit's PCell library loaded. The library writes a
    preprocessed module to the temporary folder and removes it again, and the build of the other fault did the same
    at the same moment. ``layout/column.py`` now gives the library a temporary folder of its own.
+
+Sense pair fault no longer caught
+   With the pair drawn as two halves of 0.5 um, the planted fault short_sense_pair (the pair at 0.13 um) left
+   sa_offset inside 50 mV in the CI run of 705c9fd, so the fault is no catch. It is not mended yet and is listed
+   in ``signoff/pending``.
