@@ -16,14 +16,18 @@ def capacitor(state):
     return qcrit.Target("capnode", "tests/cases/qcrit/capacitor_hold.sp", "n", state, ("n",), (), ())
 
 
+def big_capacitor(state):
+    return qcrit.Target("capbig", "tests/cases/qcrit/capacitor_big_hold.sp", "n", state, ("n",), (), ())
+
+
 def capacitor_setup(tmp_path, simulator="ngspice"):
     return qcrit.Setup(CASES / "capacitor_header.sp", CASES / "capacitor_netlist.sp",
                        tmp_path, "tt", 1.2, "25", simulator)
 
 
-def result(label, charge, above_cap=False):
+def result(label, charge, above_cap=False, held=False):
     target = qcrit.Target("bitcell", "benches/bitcell_hold.sp", label, "high", (label,), (), ())
-    return qcrit.Result(target, qcrit.SLIM, qcrit.BULK_OHM, charge, above_cap, 1)
+    return qcrit.Result(target, qcrit.SLIM, qcrit.BULK_OHM, charge, above_cap, 1, held)
 
 
 # Bare capacitor, 10 fF from 1.2 V to the 0.6 V switch point is 6 fC
@@ -34,6 +38,27 @@ def test_capacitor_charge(tmp_path, shape, state):
     print(f"capacitor {state} {shape}: {found.charge_fc:.4g} fC in {found.runs} simulations")
     assert not found.above_cap
     assert found.charge_fc == pytest.approx(6.0, rel=0.03)
+
+
+# Least charge over targets: 10 fF needs 6 fC and 20 fF needs 12 fC
+@pytest.mark.parametrize("order", ["small first", "big first"])
+def test_least_in_both_orders(tmp_path, order):
+    targets = [capacitor("high"), big_capacitor("high")]
+    if order == "big first":
+        targets.reverse()
+    found = qcrit.least(capacitor_setup(tmp_path), targets, qcrit.SLIM)
+    least = qcrit.worst(found)
+    assert least.target.block == "capnode"
+    assert not least.held
+    assert least.charge_fc == pytest.approx(6.0, rel=0.03)
+    big = next(result for result in found if result.target.block == "capbig")
+    if order == "small first":
+        # held with the deposit measured in its one strike, at least the least charge
+        assert big.held and big.runs == 1
+        assert least.charge_fc <= big.charge_fc < 7.0
+    else:
+        assert not big.held
+        assert big.charge_fc == pytest.approx(12.0, rel=0.03)
 
 
 # Brackets
@@ -99,6 +124,12 @@ def test_worst_in_both_orders():
     low, high = result("qb", 12.0), result("q", 31.2)
     assert qcrit.worst([low, high]).charge_fc == 12.0
     assert qcrit.worst([high, low]).charge_fc == 12.0
+
+
+def test_worst_never_takes_a_held_bound():
+    bound, found = result("qb", 11.9, held=True), result("q", 12.0)
+    assert qcrit.worst([bound, found]) is found
+    assert qcrit.worst([found, bound]) is found
 
 
 def test_worst_prefers_a_found_charge_over_a_cap():

@@ -74,6 +74,7 @@ class Result:
     charge_fc: float
     above_cap: bool
     runs: int
+    held: bool = False
     log: list = field(default_factory=list)
 
 
@@ -392,10 +393,32 @@ def bisect(setup, target, shape, bulk_ohm=BULK_OHM, lower=LOWER_FC, upper=UPPER_
     return Result(target, shape, bulk_ohm, best, False, runs)
 
 
+def least(setup, targets, shape, bulk_ohm=BULK_OHM):
+    """Bisect the first target, then strike every later one once at the least charge
+    found so far. A target that holds there is above it, and keeps that charge as its
+    bound; one that upsets is bisected below it."""
+    results = []
+    for target in targets:
+        found = [result for result in results if not result.above_cap and not result.held]
+        if not found:
+            results.append(bisect(setup, target, shape, bulk_ohm))
+            continue
+        bound = min(result.charge_fc for result in found)
+        upset, measured = strike(setup, target, shape, bound, bulk_ohm)
+        if upset:
+            result = bisect(setup, target, shape, bulk_ohm, upper=bound)
+            result.runs += 1
+            results.append(result)
+        else:
+            results.append(Result(target, shape, bulk_ohm, measured, False, 1, held=True))
+    return results
+
+
 def worst(results):
+    """Least charge found by bisection; a bound held by a target is never the least."""
     if not results:
         raise QcritError("no results to take the worst of")
-    return min(results, key=lambda result: (result.above_cap, result.charge_fc))
+    return min(results, key=lambda result: (result.above_cap, result.held, result.charge_fc))
 
 
 # Reporting
@@ -405,6 +428,9 @@ def figure_name(result):
 
 
 def print_figure(name, result):
+    if result.held:
+        print(f"{name}_held_fc = {result.charge_fc:.4g}")
+        return
     print(f"{name}_fc = {result.charge_fc:.4g}")
     if result.shape == DEXP or result.above_cap:
         print(f"{name}_above_cap = {int(result.above_cap)}")
@@ -425,6 +451,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=1, help="simulations run at once (default 1)")
     parser.add_argument("--block", action="append", help="strike only this block (repeatable)")
     parser.add_argument("--ngspice", default="ngspice", help="simulator command")
+    parser.add_argument("--every", action="store_true",
+                        help="bisect every target; by default a target that holds at the least charge found so far is not bisected")
     parser.add_argument("-v", "--verbose", action="store_true", help="print every simulation")
     args = parser.parse_args(argv)
 
@@ -436,27 +464,34 @@ def main(argv=None):
         project_blocks = {target.block for target in targets}
         require_blocks(setup, project_blocks)
 
-        # List strike jobs
-        jobs = [(target, shape, BULK_OHM) for target in targets for shape in (SLIM, DEXP)]
+        # List groups of targets, each searched for its least charge
+        groups = [(targets, shape, BULK_OHM) for shape in (SLIM, DEXP)]
         with_bulk = setup.corner == "tt" and any(
             target.block == "bitcell" for target in targets)
         if with_bulk:
-            jobs += [(target, SLIM, bulk) for bulk in (500.0, 2000.0)
-                     for target in targets if target.block == "bitcell"]
+            cells = [target for target in targets if target.block == "bitcell"]
+            groups += [(cells, SLIM, bulk) for bulk in (500.0, 2000.0)]
+        if args.every:
+            groups = [([target], shape, bulk) for members, shape, bulk in groups for target in members]
 
-        # Run bisections
-        def job(item):
-            target, shape, bulk = item
-            result = bisect(setup, target, shape, bulk)
-            mark = " (above cap)" if result.above_cap else ""
-            print(f"qcrit: {target.label} {shape} {bulk:g} ohm: {result.charge_fc:.4g} fC{mark}, "
-                  f"{result.runs} simulations", file=sys.stderr, flush=True)
-            return result
+        # Run searches
+        def job(group):
+            members, shape, bulk = group
+            found = least(setup, members, shape, bulk)
+            for result in found:
+                if result.held:
+                    what = f"holds {result.charge_fc:.4g} fC, the least found so far"
+                else:
+                    mark = " (above cap)" if result.above_cap else ""
+                    what = f"{result.charge_fc:.4g} fC{mark}"
+                print(f"qcrit: {result.target.label} {shape} {bulk:g} ohm: {what}, "
+                      f"{result.runs} simulations", file=sys.stderr, flush=True)
+            return found
 
-        # Drop queued bisections after the first failure
+        # Drop queued searches after the first failure
         pool = ThreadPoolExecutor(max_workers=args.jobs)
         try:
-            results = list(pool.map(job, jobs))
+            results = [result for found in pool.map(job, groups) for result in found]
         finally:
             pool.shutdown(cancel_futures=True)
     except QcritError as error:
