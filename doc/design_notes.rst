@@ -503,5 +503,47 @@ Two drawings of the column at once
 
 Sense pair fault no longer caught
    With the pair drawn as two halves of 0.5 um, the planted fault short_sense_pair (the pair at 0.13 um) left
-   sa_offset inside 50 mV in the CI run of 705c9fd, so the fault is no catch. It is not mended yet and is listed
-   in ``signoff/pending``.
+   sa_offset inside 50 mV in the CI run of 705c9fd, so the fault is no catch. Runs of ``signoff sim
+   signoff/dawra.toml sense_offset --corner tt`` on the drawn column, 40 samples each, show why:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Copy of the project
+        - Mean
+        - Sigma
+        - Mean plus 3 sigma
+      * - as drawn
+        - 18.4 mV
+        - 9.0 mV
+        - 45.4 mV
+      * - pair at 0.13 um (short_sense_pair)
+        - 11.0 mV
+        - 12.0 mV
+        - 47.1 mV
+      * - SN beside SAE in the band of the output latch's pull-ups
+        - -34.5 mV
+        - 9.3 mV
+        - -62.4 mV
+      * - schematic (``--schematic``)
+        - 7.7 mV
+        - 13.4 mV
+        - 47.9 mV
+
+   The short pair spreads the offset by the expected third, but its faster latch also pulls the mean back, and
+   the sum stays inside the limit; the pair does not set the offset of the drawn amplifier alone. The fault
+   stays in as a listed miss (``dawra:faults:short_sense_pair`` in ``signoff/pending``). The new fault
+   unshielded_sense_node is the third row: one of the four SN tracks drawn beside SAE, a slip of the track order
+   that DRC and LVS pass (``signoff run signoff/column.toml --only drc,lvs`` on that copy), and the row catches it.
+   The drawn amplifier keeps a mean of 18.4 mV against 7.7 mV on the schematic; the matched spans of the entry on
+   the amplifier resolving the wrong way reduced it, and what is left was not traced further.
+
+Critical-charge search too slow for CI
+   In the CI run of 705c9fd the qcrit command at ss, 125 C did not finish within its 30 minutes. It bisected every
+   node in both states with both pulse shapes, 32 bisections of 11 to 17 strikes each, on the extracted cells; a
+   ``signoff sim signoff/dawra.toml qcrit --corner ss --at temp=125`` on an idle machine took 18.6 minutes. The
+   rows ask only for the least charge over the nodes, so the command now bisects the first node of a pulse shape
+   and strikes every later node once at the least charge found so far. A node that holds there is above it and
+   prints its bound as ``_held_fc``; a node that upsets is bisected below it. The same run then took 53
+   simulations and 1.4 minutes, and gave the same 61.06 fC and 83.45 fC. ``--every`` still bisects every node
+   for a table of them.

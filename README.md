@@ -84,8 +84,10 @@ with its reason. The crossings in `doc/crossings.rst` were run on the schematic,
 
 The drawn column moved read access, critical charge, sense split and average power by more than 10% from the
 schematic, and the design notes give each cause. The planted faults are a latch resistor drawn twice as long and a
-sense amplifier pair at minimum length, both in the layout script and the schematics, and an n-well drawn short of
-its tie, which LVS of `signoff/column.toml` caught. The pattern's two halves took 25.4 to 28.8 CPU minutes each under
+sense amplifier pair at minimum length, both in the layout script and the schematics, a sense node track drawn
+beside the sense enable, and an n-well drawn short of its tie, which LVS of `signoff/column.toml` catches. The
+short pair is not caught by the row sa_offset on the drawn column and stands in `signoff/pending` as a listed miss,
+with the design notes' runs that show why. The pattern's two halves took 25.4 to 28.8 CPU minutes each under
 the CI run's load, side by side at every corner, so a corner takes about 51 to 58 CPU minutes against the 20 that
 the plan gave the pattern. The whole CI run took 49 minutes on 8 cores.
 
