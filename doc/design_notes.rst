@@ -547,3 +547,13 @@ Critical-charge search too slow for CI
    prints its bound as ``_held_fc``; a node that upsets is bisected below it. The same run then took 53
    simulations and 1.4 minutes, and gave the same 61.06 fC and 83.45 fC. ``--every`` still bisects every node
    for a table of them.
+
+Pattern time-out in CI
+   The CI run of d203f25 ended with no function figure at sf and fs: the pattern bench had not finished after its 40
+   minutes. Each half of the pattern took 34.9 to 39.5 CPU minutes on the extracted column, against 25.4 to 28.8 in
+   the run of 3f12b66 with the same circuits. Each pattern corner runs its two halves side by side in one run slot,
+   and the load average stood at 11 to 13 on 8 cores during the run; the qcrit command, which took 18.6 minutes a
+   corner on an idle machine before, now takes about two, which most likely let more pattern corners run at once
+   with the other benches. The run's order was not traced. ngspice ran one thread a run (one thread seen by ``ps
+   -L`` in a run of the write bench). The bench now has 60 minutes. The pattern's cost
+   itself, 70 to 76 CPU minutes a corner against the plan's 20, is not mended and stands in ``signoff/pending``.
