@@ -555,5 +555,6 @@ Pattern time-out in CI
    and the load average stood at 11 to 13 on 8 cores during the run; the qcrit command, which took 18.6 minutes a
    corner on an idle machine before, now takes about two, which most likely let more pattern corners run at once
    with the other benches. The run's order was not traced. ngspice ran one thread a run (one thread seen by ``ps
-   -L`` in a run of the write bench). The bench now has 60 minutes. The pattern's cost
-   itself, 70 to 76 CPU minutes a corner against the plan's 20, is not mended and stands in ``signoff/pending``.
+   -L`` in a run of the write bench). The bench now has 60 minutes. In the CI run of dede08d the halves took 30.8
+   to 37.4 CPU minutes and every corner finished. The pattern's cost itself, 63 to 76 CPU minutes a corner in the two
+   runs against the plan's 20, is not mended and stands in ``signoff/pending``.

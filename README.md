@@ -54,11 +54,10 @@ edge.
 The bitcell, precharge, write driver and sense amplifier are drawn, and every bench of the macro simulates their
 extracted netlists with the decoder, timing block and control latches as schematics. The Source column says so:
 "extracted column" means that the row's circuit is the drawn column with schematic control, and "schematic" only
-where no drawn block takes part. The figures were printed by the CI run of commit 3f12b66 on 2026-12-23, `make
-check` with `signoff run` on `signoff/column.toml` (`SIGNOFF PASS`) and `signoff/dawra.toml` (every row as below).
-That run stopped on the build of one planted fault, for a cause in the layout script that the next commit mended
-(see the design notes), and the circuits did not change after it. A row that is not met stands in `signoff/pending`
-with its reason. The crossings in `doc/crossings.rst` were run on the schematic, before the column was drawn.
+where no drawn block takes part. The figures were printed by the CI run of commit dede08d on 2026-12-23, `make
+check` with `signoff run` on `signoff/column.toml` (`SIGNOFF PASS`) and `signoff/dawra.toml` (`SIGNOFF OPEN`: every
+failing item stands in `signoff/pending`). A row that is not met stands there with its reason. The crossings in
+`doc/crossings.rst` were run on the schematic, before the column was drawn.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -87,9 +86,9 @@ schematic, and the design notes give each cause. The planted faults are a latch 
 sense amplifier pair at minimum length, both in the layout script and the schematics, a sense node track drawn
 beside the sense enable, and an n-well drawn short of its tie, which LVS of `signoff/column.toml` catches. The
 short pair is not caught by the row sa_offset on the drawn column and stands in `signoff/pending` as a listed miss,
-with the design notes' runs that show why. The pattern's two halves took 25.4 to 28.8 CPU minutes each under
-the CI run's load, side by side at every corner, so a corner takes about 51 to 58 CPU minutes against the 20 that
-the plan gave the pattern. The whole CI run took 49 minutes on 8 cores.
+with the design notes' runs that show why. The pattern's two halves took 30.8 to 37.4 CPU minutes each under
+the CI run's load, side by side at every corner, so a corner takes 63 to 73 CPU minutes against the 20 that the
+plan gave the pattern. The whole CI run took 53 minutes on 8 cores.
 
 ## Layout
 
