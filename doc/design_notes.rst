@@ -504,7 +504,7 @@ Two drawings of the column at once
 Sense pair fault no longer caught
    With the pair drawn as two halves of 0.5 um, the planted fault short_sense_pair (the pair at 0.13 um) left
    sa_offset inside 50 mV in the CI run of 705c9fd, so the fault is no catch. Runs of ``signoff sim
-   signoff/dawra.toml sense_offset --corner tt`` on the drawn column, 40 samples each, show why:
+   signoff/dawra.toml sense_offset --corner tt`` in copies of 177e8c2 with each change, 40 samples each, show why:
 
    .. list-table::
       :header-rows: 1
@@ -541,10 +541,10 @@ Sense pair fault no longer caught
 Critical-charge search too slow for CI
    In the CI run of 705c9fd the qcrit command at ss, 125 C did not finish within its 30 minutes. It bisected every
    node in both states with both pulse shapes, 32 bisections of 11 to 17 strikes each, on the extracted cells; a
-   ``signoff sim signoff/dawra.toml qcrit --corner ss --at temp=125`` on an idle machine took 18.6 minutes. The
-   rows ask only for the least charge over the nodes, so the command now bisects the first node of a pulse shape
+   ``signoff sim signoff/dawra.toml qcrit --corner ss --at temp=125`` on 177e8c2 took 18.6 minutes, beside other
+   runs. The rows ask only for the least charge over the nodes, so the command now bisects the first node of a pulse shape
    and strikes every later node once at the least charge found so far. A node that holds there is above it and
-   prints its bound as ``_held_fc``; a node that upsets is bisected below it. The same run then took 53
+   prints its bound as ``_held_fc``; a node that upsets is bisected below it. The same command with the search of 9bc3a99 then took 53
    simulations and 1.4 minutes, and gave the same 61.06 fC and 83.45 fC. ``--every`` still bisects every node
    for a table of them.
 
@@ -553,7 +553,7 @@ Pattern time-out in CI
    minutes. Each half of the pattern took 34.9 to 39.5 CPU minutes on the extracted column, against 25.4 to 28.8 in
    the run of 3f12b66 with the same circuits. Each pattern corner runs its two halves side by side in one run slot,
    and the load average stood at 11 to 13 on 8 cores during the run; the qcrit command, which took 18.6 minutes a
-   corner on an idle machine before, now takes about two, which most likely let more pattern corners run at once
+   corner at ss before (outside CI), now takes about two, which most likely let more pattern corners run at once
    with the other benches. The run's order was not traced. ngspice ran one thread a run (one thread seen by ``ps
    -L`` in a run of the write bench). The bench now has 60 minutes. In the CI run of dede08d the halves took 30.8
    to 37.4 CPU minutes and every corner finished. The pattern's cost itself, 63 to 76 CPU minutes a corner in the two

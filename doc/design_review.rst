@@ -79,7 +79,8 @@ added R18 to R23. Where a part is not built yet, the last column says so, and th
      - The pattern bench needs about 58 CPU minutes a corner.
      - serious
      - Few slow delay stages, six flip-flops, only measured nodes saved, and a limit of 20 CPU minutes.
-     - pattern bench, which prints its CPU time
+     - pattern bench, which prints its CPU time: 63 to 73 CPU minutes a corner in the CI run of dede08d, so the
+       limit of 20 is missed and listed as pending (pattern_cpu_budget)
    * - R11
      - With SAE low the isolation devices pass a written bitline's 0 V to the output latch, so Q takes the write
        data. An ungated SAE also fires on idle cycles.

@@ -480,7 +480,7 @@ def main(argv=None):
             found = least(setup, members, shape, bulk)
             for result in found:
                 if result.held:
-                    what = f"holds {result.charge_fc:.4g} fC, the least found so far"
+                    what = f"holds with {result.charge_fc:.4g} fC deposited at the least charge found so far"
                 else:
                     mark = " (above cap)" if result.above_cap else ""
                     what = f"{result.charge_fc:.4g} fC{mark}"
