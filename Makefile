@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_high,ff_cold_low,ss_bcs,ff_wcs
 
-.PHONY: all build stimuli layout layout-picture generated test signoff check pattern leakage power-split blocks crossings clean
+.PHONY: all build stimuli layout layout-picture generated test signoff check pattern leakage power-split blocks crossings model-table logic clean
 
 all: check
 
@@ -50,6 +50,15 @@ leakage: layout
 # average power with the supply split by block
 power-split: layout
 	signoff sim offline/blocks.toml power_split --corner tt
+
+# model parameters at every corner, written into the committed table
+model-table: layout
+	-signoff sim -j $(JOBS) --out build/model signoff/dawra.toml model --corner tt,ss,ff,sf,fs
+	python3 tools/model.py table build/model
+
+# benches of the interface block around the model
+logic:
+	sh rtl/tb/run.sh build/logic
 
 # benches of single blocks, outside CI
 blocks: layout

@@ -177,6 +177,38 @@ def launch_flops(names):
     return lines
 
 
+def input_steps(cycles, pulses=(), registered=False):
+    """Steps (time, bit) of every input of the macro, the clock and reset first."""
+    clock = [(0.0, 0)]
+    for number in range(len(cycles)):
+        clock += [(edge(number), 1), (edge(number) + PERIOD / 2, 0)]
+    reset = [(0.0, 0), (RESET_END, 1)]
+    for start, end in pulses:
+        reset += [(start, 0), (end, 1)]
+    inputs = {"ce": [cycle.ce for cycle in cycles], "we": [cycle.we for cycle in cycles]}
+    inputs |= {f"a{bit}": [cycle.address >> bit & 1 for cycle in cycles] for bit in range(4)}
+    inputs |= {f"d{bit}": [data >> bit & 1 for data in held_data(cycles)] for bit in range(BITS)}
+    if registered and any(values[0] for values in inputs.values()):
+        raise ValueError("a registered stimulus must start with every input low, as the cleared flip-flops hold it")
+    steps = {"clk": clock, "rst": reset}
+    steps |= {name: signal_steps(values, registered) for name, values in inputs.items()}
+    return steps
+
+
+def vectors(cycles, pulses=()):
+    """The inputs as a table for a logic simulator: from each time in ns, the level of every input, each ramp's
+    middle taken as the time of its step."""
+    steps = input_steps(cycles, pulses)
+    names = list(steps)
+    times = sorted({time for signal in steps.values() for time, _ in signal})
+    lines = ["# time_ns " + " ".join(names)]
+    for time in times:
+        levels = [[bit for start, bit in steps[name] if start <= time][-1] for name in names]
+        middle = time + EDGE / 2 if time > 0 else 0.0
+        lines.append(f"{middle * 1e9:.4f} " + " ".join(str(bit) for bit in levels))
+    return "\n".join(lines) + "\n"
+
+
 def stimulus(cycles, tail=0.0, pulses=(), columns=None, registered=False, words=None):
     lines = [GENERATED, f"* {len(cycles)} cycles: " + " ".join(cycle.kind[0] for cycle in cycles), ""]
     # Start every cell from a written state, because an operating point leaves all 256 cells
@@ -186,24 +218,13 @@ def stimulus(cycles, tail=0.0, pulses=(), columns=None, registered=False, words=
     else:
         lines += initial_state(columns, top="")
     lines.append("")
-    clock = [(0.0, "0")]
-    for number in range(len(cycles)):
-        clock += [(edge(number), "{vdd}"), (edge(number) + PERIOD / 2, "0")]
-    lines.append(f"VCLK clk_src 0 PWL({pwl(clock)})")
-    reset = [(0.0, "0"), (RESET_END, "{vdd}")]
-    for start, end in pulses:
-        reset += [(start, "0"), (end, "{vdd}")]
-    lines.append(f"VRST rst_src 0 PWL({pwl(reset)})")
-    inputs = {"ce": [cycle.ce for cycle in cycles], "we": [cycle.we for cycle in cycles]}
-    inputs |= {f"a{bit}": [cycle.address >> bit & 1 for cycle in cycles] for bit in range(4)}
-    inputs |= {f"d{bit}": [data >> bit & 1 for data in held_data(cycles)] for bit in range(BITS)}
-    if registered and any(values[0] for values in inputs.values()):
-        raise ValueError("a registered stimulus must start with every input low, as the cleared flip-flops hold it")
-    for name, values in inputs.items():
-        steps = [(time, level(value)) for time, value in signal_steps(values, registered)]
-        lines.append(f"V{name.upper()} {name}_{'d' if registered else 'src'} 0 PWL({pwl(steps)})")
+    steps = input_steps(cycles, pulses, registered)
+    for name, signal in steps.items():
+        source = "clk_src" if name == "clk" else "rst_src" if name == "rst" else f"{name}_{'d' if registered else 'src'}"
+        levels = [(time, level(bit)) for time, bit in signal]
+        lines.append(f"V{name.upper()} {source} 0 PWL({pwl(levels)})")
     if registered:
-        lines += launch_flops(inputs)
+        lines += launch_flops([name for name in steps if name not in ("clk", "rst")])
     lines.append(f".param tstop={edge(len(cycles)) + tail:.4e}")
     return "\n".join(lines) + "\n"
 

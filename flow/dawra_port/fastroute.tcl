@@ -1,0 +1,6 @@
+# DAWRA global routing
+
+# Reserve 30% of each layer's capacity
+# The platform reserves 5%. The wider margin leaves the detailed router room.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
