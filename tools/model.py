@@ -406,30 +406,32 @@ def run_bench():
                   "T_SETUP_NS": times["setup"], "T_HOLD_NS": max(times["hold"], 0.0),
                   "T_RECOVERY_NS": times["recovery"]}
     parameter_file(parameters, folder)
-    access = model_access(parameters, folder)
-    error = abs(access - t_access) / t_access * 100
+    print(f"t_access_ns = {t_access:.4g}")
+    print(f"t_write_ns = {t_write:.4g}")
+    print(f"qcrit_fc = {charge:.4g}")
+    print(f"t_setup_ns = {times['setup']:.4g}")
+    print(f"t_hold_ns = {times['hold']:.4g}")
+    print(f"t_recovery_ns = {times['recovery']:.4g}", flush=True)
 
-    check = model_check(parameters, folder)
-
+    # Compare with the committed table first, so that its misses are printed even when the model
+    # cannot be timed at these figures.
     committed = read_table().get(setup.corner.split("_")[0])
     if committed is None:
         raise ModelError(f"the committed table has no corner {setup.corner}")
     missed = misses(parameters, committed)
     for line in missed:
         print(f"model: the committed table differs: {line}", flush=True)
+    print(f"table_misses = {len(missed)}", flush=True)
 
+    check = model_check(parameters, folder)
+    print(f"check_failures = {check}", flush=True)
+
+    access = model_access(parameters, folder)
+    error = abs(access - t_access) / t_access * 100
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: {usage.ru_utime + usage.ru_stime:.1f} s CPU in simulators", flush=True)
-    print(f"t_access_ns = {t_access:.4g}")
     print(f"t_access_model_ns = {access:.4g}")
     print(f"access_error_pct = {error:.3g}")
-    print(f"t_write_ns = {t_write:.4g}")
-    print(f"qcrit_fc = {charge:.4g}")
-    print(f"t_setup_ns = {times['setup']:.4g}")
-    print(f"t_hold_ns = {times['hold']:.4g}")
-    print(f"t_recovery_ns = {times['recovery']:.4g}")
-    print(f"table_misses = {len(missed)}")
-    print(f"check_failures = {check}")
 
 
 def find_parameter_files(folder):
