@@ -351,6 +351,131 @@ over 40 samples is 4.64 ns (``signoff sim signoff/dawra.toml write_margin --corn
 The offline block benches (``offline/blocks.toml``) still load the timing block and the decoder with the
 schematic's estimated lines, so their delays are not those of the drawn column.
 
+Model and interface block
+-------------------------
+
+``model/dawra.sv`` is the macro's timed model for the chip's simulations. It takes six real parameters for a
+corner: access time, write time, critical charge, setup, hold and reset recovery. A read updates Q one access time
+after the rising edge and Q holds through writes and idle cycles. A write lands one write time after the edge when
+the clock stays high and RST_N stays high that long, and otherwise leaves the bits that it would change unknown. An
+input that moves inside the window from the setup time before the edge to the hold time after it leaves unknown
+what it can reach (the word, the bits of D or the read), and so does an edge less than the recovery time after
+RST_N rises. A strike flips a bit when its charge exceeds the corner's critical charge.
+
+The model bench (``tools/model.py run``, bench model) measures these six figures on the transistors at its corner,
+in its own run folder, and reads nothing that another bench wrote:
+
+* access and write time in one run of the whole macro with the access bench's stimulus, which the write bench also
+  uses, and the measures of both decks;
+* the least critical charge of the cell, self-limiting deposition, both nodes in both states, by the same search as
+  the qcrit bench (the first node bisected, the other three struck once at its charge);
+* setup, hold and recovery at the macro's pins by bisection to 25 ps on ``benches/latch_rig.sp``, which holds the
+  six control latches, the timing block, the decoder and the write drivers and precharge of 16 columns. Setup is met
+  when every control latch output has settled before WL_EN rises and both data latches before WEN rises, in a write
+  whose WE, A and D move together. Hold is met when no latch output crosses mid-rail after the edge. Recovery is met
+  when CE is latched before WL_EN rises.
+
+It then runs the model in Icarus on the access bench's read (the same cycles from ``tools/pattern.py``, as a table of
+levels) and prints the model's access time against the transistors' as ``access_error_pct``. Because the model takes
+the access time as its parameter, this row holds the model's read to the right word on the right edge with that
+delay, and its error is the rounding of the printed figures. The bench also runs the model's own bench
+(``model/tb/dawra_model_tb.sv``) with the corner's figures, own row model_check, and compares the figures with the
+committed table ``model/dawra_corners.svh``, own row model_table. A figure is outside the table when it differs by
+more than 3%, or by more than 50 ps for setup, hold and recovery, whose bisection stops at 25 ps. The runs are
+deterministic, so the tolerance covers the bisection steps and the table's four digits.
+
+The measured hold time is negative at every corner, since the latches keep what their gate nodes held before the
+edge. The model takes no negative hold, so a change at the edge itself is unknown in the model.
+
+The figures of ``make model-table``, which wrote the committed table, run on the files of commit 2555213 before
+the header of the table gained the corners' supplies and temperatures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access (ns)
+     - Write (ns)
+     - Critical charge (fC)
+     - Setup (ns)
+     - Hold (ns)
+     - Recovery (ns)
+   * - tt, 1.2 V, 25 C
+     - 2.738
+     - 5.134
+     - 85.84
+     - 3.254
+     - -1.383
+     - 2.055
+   * - ss, 1.08 V, -40 C
+     - 4.080
+     - 7.613
+     - 98.25
+     - 4.827
+     - -1.774
+     - 2.849
+   * - ff, 1.32 V, 125 C
+     - 2.178
+     - 3.697
+     - 71.45
+     - 2.123
+     - -1.063
+     - 1.501
+   * - sf, 1.08 V, -40 C
+     - 3.256
+     - 6.743
+     - 105.5
+     - 4.621
+     - -1.842
+     - 2.615
+   * - fs, 1.08 V, 125 C
+     - 3.864
+     - 5.423
+     - 48.90
+     - 2.696
+     - -1.184
+     - 2.003
+
+The model's access error was at most 0.01%, its own bench had no miss at any corner, and the bench took 788 to
+855 s of CPU time a corner in its simulators, about 5 minutes of it in the whole-macro run. The setup time is that
+of a write whose WE rises with its data, because the data latches open only once WE is high. The control latches
+alone settle earlier (the control_latch bench above gives 2.05 ns against CLE at ss, -40 C). At 50 MHz the latches
+open about 8 ns before the rising edge, and the setup of 4.83 ns at ss leaves about 3 ns.
+
+The model bench sees the planted fault long_cell_resistor, whose latch resistors are twice as long. On a copy of
+the files of 314bdaf with that patch and the layout drawn again, ``signoff sim signoff/dawra.toml model --corner
+ss`` printed a write time of 12.88 ns and a critical charge of 190.2 fC against the table's 7.613 ns and 98.25 fC,
+so ``table_misses = 2``. Access (4.131 ns), setup, hold and recovery stayed within the tolerance. The model's own
+bench then stopped, because a write time of 12.88 ns does not fit the 10 ns clock high time of a 50 MHz cycle, and
+the bench exited with an error, which voids its figures, so the rows model_table, model_check and
+model_agreement all failed at that corner. The first run of the same copy, on 2555213, timed the model before it
+compared the table and stopped when every write of the model left its word unknown and no read could be timed.
+
+``rtl/dawra_port.sv`` is the interface block for the chip. It takes a request on the rising edge of the chip's
+clock, launches CE, WE, A and D to the macro on the falling edge, 10 ns ahead of the macro's latches and 10 ns
+after their close, and registers Q on the rising edge after the macro's read edge, so read data comes two cycles
+after the request. Each of its 62 register bits is held three times, each copy an instance of its own so that
+synthesis keeps it, and read through a bitwise majority voter. Every register has an asynchronous reset.
+
+Its bench (``rtl/tb/dawra_port_tb.sv``, row logic_bench) runs the block around the model with the ss figures of
+the table: the checkerboard and its inverse on every word, 2000 random requests with a fixed seed, requests back to
+back, and one copy of each of the 62 bits flipped during a write and during a read, each from 0 and from 1 (744
+upsets), with the model's memory and the block's outputs checked every cycle. The reset test
+(``rtl/tb/dawra_port_reset_tb.sv``, row logic_reset) starts with every input unknown and checks every output bit at
+every edge during and after reset. The planted fault voter_reads_one_copy, a voter that takes the pair of the first
+and second copies twice and never the first with the third, is caught with 161
+failures (``signoff sim signoff/dawra.toml logic`` on a copy of the files of 2555213 with the patch).
+
+``flow/run.sh`` takes the block through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate
+on early and late paths and port delays counted from the mean clock arrival, and times the routed block at each
+corner in a session of its own on the flow's extraction. The flow has one set of RC rules for the kit, so both
+corners read the same parasitics. In ``signoff sim signoff/dawra.toml flow`` on the files of 2555213 it routed with no violation, with a
+worst setup slack of 2.118 ns (slow corner, the reset's recovery at the falling-edge registers, which have half a
+cycle) and a worst hold slack of 0.143 ns (fast corner), 186 flip-flops, in 88 s. The chip must release rst_n just
+after a rising edge of the clock, as the benches and the flow's constraints do, because the block holds no reset
+synchroniser. The voters, the clock tree and the reset tree are single, so a transient there reaches the macro's
+inputs or rdata unmasked, which was not simulated.
+
 Design failures
 ---------------
 
@@ -558,3 +683,9 @@ Pattern time-out in CI
    -L`` in a run of the write bench). The bench now has 60 minutes. In the CI run of dede08d the halves took 30.8
    to 37.4 CPU minutes and every corner finished. The pattern's cost itself, 63 to 76 CPU minutes a corner in the two
    runs against the plan's 20, is not mended and stands in ``signoff/pending``.
+
+Setup search that stopped at 3 ns
+   The first run of the model bench at tt failed with "latch setup: fails even at 3 ns". The control latches had
+   settled, but the data latch taking a 0 still held 1 when WEN rose. The data latches open only once the WE pin is
+   high, and in a write whose WE rises together with its data they needed 3.25 ns. The search now runs up to 8 ns,
+   the time for which the latches are open at 50 MHz, and the edge moved from 8 to 9 ns into the run.

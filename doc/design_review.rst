@@ -129,14 +129,17 @@ added R18 to R23. Where a part is not built yet, the last column says so, and th
      - serious
      - The model must take its figures from the block benches of the same CI run at the same corner, and the run
        must fail when the committed table differs from them by more than a stated tolerance.
-     - model not built yet, on the pending list
+     - model bench: it measures access, write time, critical charge, setup, hold and recovery at each corner in
+       its own run, and its own row model_table fails when the committed table differs by more than the tolerance
+       in the design notes
    * - R18
      - With the kit flip-flops gone the macro holds no synthesised logic, and the revised plan took the logic and
        flow rows out of the locked limits, which the requirements never allow.
      - serious
      - The rows stay locked. Their object is an interface block for the chip, triplicated, that launches the
        macro's inputs on the falling edge.
-     - logic bench, reset test and flow script, not built yet, on the pending list
+     - logic bench and reset test of ``rtl/dawra_port.sv`` around the model, and its flow script (rows logic_bench,
+       logic_reset and the flow rows)
    * - R19
      - At ss, -40 C a read of word 3 is followed by a write of word 12. Latches that reopen once the last wordline
        has closed would open when the read's wordline closes at sense enable, in the high phase, and row 12 would be
@@ -154,8 +157,9 @@ added R18 to R23. Where a part is not built yet, the last column says so, and th
      - The control latches close on an enable of their own (CLE) with no other load, and drive the decoder and
        timing block through an inverter from the gate node behind the resistor, so that a late input change never
        reaches them. Setup, hold and reset recovery are measured at ss and ff.
-     - control_latch bench (figures in the design notes); pattern bench as for R19; the model's own checks are not
-       built yet, on the pending list
+     - control_latch bench (figures in the design notes); pattern bench as for R19; the model bench measures setup,
+       hold and recovery at the pins at every corner, and the model's own bench (row model_check) checks that an
+       input inside that window leaves the word or the read unknown
    * - R21
      - Counted from gate widths at tt, the timing lines (PCH_N, the data enable with 22 latches, WEN, SAE and a
        separate isolation line) need about 0.9 pJ a cycle against 0.5 pJ, so the macro lands near 160 uW.

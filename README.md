@@ -42,12 +42,13 @@ sg13_lv devices and the kit's rhigh, and the macro holds no kit cell.
 | RST_N | in | Asynchronous clear of the control latches, active low. It closes an open wordline at once and leaves the array as it is. It must stay low for at least 12 ns. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
-The control latches keep what their inputs held about 0.7 resistor time constants before the rising edge, so an
-input must be stable at least 2.05 ns before the edge at ss, -40 C to be latched (the control_latch bench). Their
-outputs follow through the resistor. In an access run at ss, -40 C the latched WE crossed mid-rail 4.7 ns after the
-latches opened, which they do about 2 ns after the falling edge, so the inputs should be launched on the falling edge,
-as the interface block for the chip does. Inputs may change again at a kit flip-flop's clock-to-Q after the rising
-edge.
+The latches keep what their inputs held before the rising edge, and their outputs follow through the resistor, so
+every input must be stable some time before the edge. The model bench measures this at the pins at every corner:
+4.83 ns at ss, 1.08 V, -40 C for a write whose WE rises with its data, because the data latches open only once WE
+is high. The latches open about 2 ns after the falling edge, so the inputs should be launched on the falling edge,
+as the interface block below does. The measured hold time is negative, so inputs may change again at a kit
+flip-flop's clock-to-Q after the rising edge. RST_N must rise at least 2.85 ns before a rising edge (ss) for that
+edge's access to take place. The table of every corner is in the section on the model.
 
 ## Results
 
@@ -72,23 +73,73 @@ failing item stands in `signoff/pending`). A row that is not met stands there wi
 | read_snm | at least 100 mV | 110.3 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
 | standby_current | at most 2 uA | 1.949 uA | ff, 1.32 V, 125 C | extracted column | met |
 | average_power | at most 150 uW | 333.3 uW | tt | extracted column | missed, pending |
-| model_agreement | at most 10% | none | | model | not built, pending |
-| logic and flow rows | | none | | | not built, pending |
+| model_agreement | at most 10% | 0.00983% | every corner | model against extracted column | met |
+| logic_bench | no failure | 0 failures | | interface block in Icarus, model | met |
+| logic_reset | no unknown output | 0 outputs | | interface block in Icarus | met |
+| flow_setup_slack | at least 0 ns | 2.118 ns | slow corner, 5% derate | routed interface block | met |
+| flow_hold_slack | at least 0 ns | 0.143 ns | fast corner, 5% derate | routed interface block | met |
+| flow_derate | at least 5% | 5% | | flow script | met |
+| flow_route_violations | none | 0 | | routed interface block | met |
 | column_write_read (column) | at least 2 bits | 2 bits | every corner | extracted column alone | met |
 | write_margin (own) | at least 0 ns | 4.64 ns | sf, -40 C, 40 samples | extracted column | met |
 | sa_offset (own) | within 50 mV | 45.4 mV (mean plus 3 sigma) | tt, 40 samples | extracted sense amplifier | met |
 | hold_snm (own) | at least 150 mV | 362.0 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
 | reset_write (own) | at least 32 bits | 32 bits | every corner | extracted column | met |
 | sense_split (own) | at least 100 mV | 138.7 mV | ss | extracted column | met |
+| model_table (own) | no parameter outside the tolerance | 0 | every corner | model bench against the committed table | met |
+| model_check (own) | no miss | 0 | every corner | model's own bench in Icarus | met |
 
 The drawn column moved read access, critical charge, sense split and average power by more than 10% from the
 schematic, and the design notes give each cause. The planted faults are a latch resistor drawn twice as long and a
 sense amplifier pair at minimum length, both in the layout script and the schematics, a sense node track drawn
-beside the sense enable, and an n-well drawn short of its tie, which LVS of `signoff/column.toml` catches. The
+beside the sense enable, an n-well drawn short of its tie, which LVS of `signoff/column.toml` catches, and a
+majority voter of the interface block that reads one pair of copies twice, which the logic bench catches. The long
+resistor also moves the model's write time, which the model bench's row model_table sees (design notes). The
 short pair is not caught by the row sa_offset on the drawn column and stands in `signoff/pending` as a listed miss,
 with the design notes' runs that show why. The pattern's two halves took 30.8 to 37.4 CPU minutes each under
 the CI run's load, side by side at every corner, so a corner takes 63 to 73 CPU minutes against the 20 that the
 plan gave the pattern. The whole CI run took 53 minutes on 8 cores.
+
+## Model
+
+`model/dawra.sv` is a timed SystemVerilog model of the macro for your chip's simulations, with the macro's ports
+and a strike input (`STRIKE` rising with `STRIKE_WORD`, `STRIKE_BIT` and the deposited charge `STRIKE_FC` in fC).
+Give it a corner's parameters from the generated table `model/dawra_corners.svh`:
+
+```
+`include "dawra_corners.svh"
+dawra #(`DAWRA_SS) memory (.CLK(clk), .CE(ce), .WE(we), .RST_N(rst_n), .A(a), .D(d), .Q(q),
+                           .STRIKE(1'b0), .STRIKE_WORD(4'd0), .STRIKE_BIT(4'd0), .STRIKE_FC(0.0));
+```
+
+Q changes only on reads, one access time after the edge. A write whose clock high time is shorter than the write
+time, an input that moves inside the setup and hold window and an edge too soon after RST_N rises leave the word or
+the read unknown (x). A strike above the corner's critical charge flips the bit. The table's figures were measured
+on the transistors by the model bench (`make model-table`), each corner at its own supply and temperature:
+
+| Corner | Access (ns) | Write (ns) | Critical charge (fC) | Setup (ns) | Hold (ns) | Recovery (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 2.738 | 5.134 | 85.84 | 3.254 | 0 (-1.383) | 2.055 |
+| ss, 1.08 V, -40 C | 4.080 | 7.613 | 98.25 | 4.827 | 0 (-1.774) | 2.849 |
+| ff, 1.32 V, 125 C | 2.178 | 3.697 | 71.45 | 2.123 | 0 (-1.063) | 1.501 |
+| sf, 1.08 V, -40 C | 3.256 | 6.743 | 105.5 | 4.621 | 0 (-1.842) | 2.615 |
+| fs, 1.08 V, 125 C | 3.864 | 5.423 | 48.90 | 2.696 | 0 (-1.184) | 2.003 |
+
+The measured hold time, in parentheses, is negative, and the model takes 0. In CI the model bench measures these
+figures again at every corner, and fails its row model_table when the committed table differs by more than 3% (or
+50 ps for setup, hold and recovery). The critical charge here is the cell's at the corner's temperature; the row
+qcrit takes every storage node at 125 C.
+
+## Interface block
+
+`rtl/dawra_port.sv` connects the macro to your chip's logic. It takes a request (`req_valid`, `req_write`,
+`req_addr`, `req_data`) on the rising edge of `clk`, launches `mem_ce`, `mem_we`, `mem_a` and `mem_d` to the macro
+on the falling edge, and returns `rdata` with `rvalid` two rising edges after a read request. Drive the macro's CLK
+with the same `clk` and its RST_N with the same `rst_n`. Every register is triplicated with a majority voter and
+has an asynchronous reset. Release `rst_n` just after a rising edge, because the block holds no reset
+synchroniser. `make logic` runs its bench and reset test around the model, and `sh flow/run.sh FOLDER` takes it
+through the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate. The block's leakage is your
+chip's and is not part of the macro's standby current.
 
 ## Layout
 
@@ -116,7 +167,8 @@ bit. The kit's smallest SRAM macro with 16-bit words, RM_IHPSG13_1P_256x16_c2_bm
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Python 3 with pytest, and
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pytest, and
 `signoff`, the sign-off tool of this machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -133,7 +185,8 @@ Run the tests, which rebuild the generated stimuli, run the pytest tests and `si
 make check
 ```
 
-`make check` draws the column first (`make layout`). These targets run outside CI: `make leakage` (the standby current of each block alone at ff, 125 C, 1.32 V),
+`make check` draws the column first (`make layout`). `make model-table` runs the model bench at every corner and
+writes `model/dawra_corners.svh` from it. These targets run outside CI: `make leakage` (the standby current of each block alone at ff, 125 C, 1.32 V),
 `make power-split` (average power by supply at tt) and `make crossings` (the shortest benches at the crossings of
 the specification's ranges, recorded in `doc/crossings.rst`).
 
@@ -144,11 +197,15 @@ the specification's ranges, recorded in `doc/crossings.rst`).
 | `cells/` | one block a file: bitcell, precharge, write_driver, sense_amp, control_latch, row_decoder, timing, the column and the macro |
 | `layout/` | the script that draws the column and its cells, and the one that draws its picture |
 | `benches/` | ngspice testbenches, the generated stimuli and the strike fixtures |
-| `tools/` | stimulus, pattern runner and read-back check, critical-charge bisection, noise margin |
+| `tools/` | stimulus, pattern runner and read-back check, critical-charge bisection, noise margin, model bench |
+| `model/` | the timed SystemVerilog model, its generated table of corners and its Icarus benches |
+| `rtl/` | the interface block for the chip and its Icarus benches |
+| `flow/` | the script and settings that take the interface block through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configurations (`dawra.toml` for the macro, `column.toml` for the drawn column), the locked limits and the list of open items |
 | `offline/` | configurations used outside CI: the crossing corners (`make crossings`) and the benches of single blocks (`make blocks`, `make leakage`, `make power-split`) |
 | `doc/` | design notes, design review and crossings |
 | `tests/` | pytest tests, their cases and the planted faults |
 
 The bench stimuli in `benches/stimuli/` are generated by `make stimuli` (`tools/pattern.py`) and say so in their
-first lines. `make check` fails when a committed copy differs from a fresh build.
+first lines. `make check` fails when a committed copy differs from a fresh build. `model/dawra_corners.svh` is
+generated by `make model-table` (`tools/model.py`), and the model bench's row model_table holds it to each CI run.
