@@ -440,7 +440,9 @@ The model's access error was at most 0.01%, its own bench had no miss at any cor
 855 s of CPU time a corner in its simulators, about 5 minutes of it in the whole-macro run. The setup time is that
 of a write whose WE rises with its data, because the data latches open only once WE is high. The control latches
 alone settle earlier (the control_latch bench above gives 2.05 ns against CLE at ss, -40 C). At 50 MHz the latches
-open about 8 ns before the rising edge, and the setup of 4.83 ns at ss leaves about 3 ns.
+open about 8 ns before the rising edge, and the setup of 4.83 ns at ss leaves about 3 ns. In the CI run of 4a35142 the
+model bench took 881 to 967 s of CPU time a corner, and every corner met model_agreement (at most 0.00983%),
+model_table and model_check.
 
 The model bench sees the planted fault long_cell_resistor, whose latch resistors are twice as long. On a copy of
 the files of 314bdaf with that patch and the layout drawn again, ``signoff sim signoff/dawra.toml model --corner

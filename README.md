@@ -55,7 +55,7 @@ edge's access to take place. The table of every corner is in the section on the 
 The bitcell, precharge, write driver and sense amplifier are drawn, and every bench of the macro simulates their
 extracted netlists with the decoder, timing block and control latches as schematics. The Source column says so:
 "extracted column" means that the row's circuit is the drawn column with schematic control, and "schematic" only
-where no drawn block takes part. The figures were printed by the CI run of commit dede08d on 2026-12-23, `make
+where no drawn block takes part. The figures were printed by the CI run of commit 4a35142 on 2026-12-24, `make
 check` with `signoff run` on `signoff/column.toml` (`SIGNOFF PASS`) and `signoff/dawra.toml` (`SIGNOFF OPEN`: every
 failing item stands in `signoff/pending`). A row that is not met stands there with its reason. The crossings in
 `doc/crossings.rst` were run on the schematic, before the column was drawn.
@@ -96,9 +96,10 @@ beside the sense enable, an n-well drawn short of its tie, which LVS of `signoff
 majority voter of the interface block that reads one pair of copies twice, which the logic bench catches. The long
 resistor also moves the model's write time, which the model bench's row model_table sees (design notes). The
 short pair is not caught by the row sa_offset on the drawn column and stands in `signoff/pending` as a listed miss,
-with the design notes' runs that show why. The pattern's two halves took 30.8 to 37.4 CPU minutes each under
-the CI run's load, side by side at every corner, so a corner takes 63 to 73 CPU minutes against the 20 that the
-plan gave the pattern. The whole CI run took 53 minutes on 8 cores.
+with the design notes' runs that show why. The pattern's two halves took 25.9 to 31.4 CPU minutes each under
+the CI run's load, side by side at every corner, so a corner takes 52 to 61 CPU minutes against the 20 that the
+plan gave the pattern. The model bench took 881 to 967 s of CPU time in its simulators at each corner. The whole CI
+run took 53 minutes on 8 cores.
 
 ## Model
 
