@@ -2,8 +2,6 @@
 """DAWRA model bench: the model's parameters measured on the transistors, and the model held to them."""
 
 import argparse
-import math
-import os
 import re
 import resource
 import subprocess
@@ -27,7 +25,6 @@ TIME_FLOOR_NS = 0.05
 # Latch searches on benches/latch_rig.sp
 EDGE_S = 9e-9
 AFTER_EDGE_S = 9e-9
-RAMP_S = 100e-12
 STEP_S = 25e-12
 
 # Offsets (failing, passing) that bracket each search. The clock stays low up to the edge, so every
@@ -116,19 +113,13 @@ def least_charge(setup):
 
 
 # Latch setup, hold and recovery
-def pwl(points):
-    words = []
-    for time, level in points:
-        words += [f"{time:.5e}", level]
-    return "PWL(" + " ".join(words) + ")"
+# Levels that the setup trial moves to and the hold trial moves away from: a write of word 1 with D0 high.
+CAPTURED = {"we": 1, "a0": 1, "a1": 0, "d0": 1, "d1": 0}
 
 
-def step(start_level, end_level, time):
-    return pwl([(0.0, start_level), (time, start_level), (time + RAMP_S, end_level)])
-
-
-def high(bit):
-    return "{vdd}" if bit else "0"
+def source(steps):
+    """PWL source text from (time, bit) steps, with the stimulus' ramps."""
+    return "PWL(" + pattern.pwl([(time, pattern.level(bit)) for time, bit in steps]) + ")"
 
 
 def latch_deck(setup, kind, offset):
@@ -137,20 +128,16 @@ def latch_deck(setup, kind, offset):
     before the edge of a read."""
     edge = EDGE_S
     stop = edge + AFTER_EDGE_S
-    clock = pwl([(0.0, "0"), (edge, "0"), (edge + RAMP_S, "{vdd}")])
-    reset = pwl([(0.0, "{vdd}")])
+    clock = source([(0.0, 0), (edge, 1)])
+    reset = source([(0.0, 1)])
     if kind == "setup":
-        moved = edge - offset
-        sources = {"we": step("0", "{vdd}", moved), "a0": step("0", "{vdd}", moved), "a1": step("{vdd}", "0", moved),
-                   "d0": step("0", "{vdd}", moved), "d1": step("{vdd}", "0", moved), "ce": pwl([(0.0, "{vdd}")])}
+        sources = {name: source([(0.0, 1 - bit), (edge - offset, bit)]) for name, bit in CAPTURED.items()}
     elif kind == "hold":
-        moved = edge + offset
-        sources = {"we": step("{vdd}", "0", moved), "a0": step("{vdd}", "0", moved), "a1": step("0", "{vdd}", moved),
-                   "d0": step("{vdd}", "0", moved), "d1": step("0", "{vdd}", moved), "ce": pwl([(0.0, "{vdd}")])}
+        sources = {name: source([(0.0, bit), (edge + offset, 1 - bit)]) for name, bit in CAPTURED.items()}
     else:
-        reset = step("0", "{vdd}", edge - offset)
-        sources = {name: pwl([(0.0, "0")]) for name in ("we", "a0", "a1", "d0", "d1")}
-        sources["ce"] = pwl([(0.0, "{vdd}")])
+        reset = source([(0.0, 0), (edge - offset, 1)])
+        sources = {name: source([(0.0, 0)]) for name in CAPTURED}
+    sources["ce"] = source([(0.0, 1)])
 
     half = "'vdd/2'"
     probe = "rst_n" if kind == "recovery" else "a0"
@@ -234,12 +221,10 @@ def latch_trial(setup, kind, offset):
     if re.search(r"measure\s+t_(open|write)\s+when\(WHEN\)\s*:\s*out of interval", output):
         return False, None
     values = qcrit.parse_measures(output, names)
-    if kind == "recovery":
-        gap = values["t_clk"] - values["t_input"]
-    elif kind == "setup":
-        gap = values["t_clk"] - values["t_input"]
-    else:
+    if kind == "hold":
         gap = values["t_input"] - values["t_clk"]
+    else:
+        gap = values["t_clk"] - values["t_input"]
     return passes(kind, values, setup.vdd), gap
 
 
