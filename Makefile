@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_high,ff_cold_low,ss_bcs,ff_wcs
 
-.PHONY: all build stimuli layout layout-picture generated test signoff check pattern leakage power-split blocks crossings model-table logic clean
+.PHONY: all build stimuli layout layout-picture generated test signoff check wiring resistor-sweep pattern leakage power-split blocks crossings model-table logic clean
 
 all: check
 
@@ -38,6 +38,15 @@ signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
 check: generated test signoff
+
+# wiring of the drawn column against its budget, from the last sign-off run of signoff/column.toml
+wiring:
+	python3 tools/wiring.py build/signoff/column/netlists/column.spice
+
+# critical charge at 125 C and write time at -40 C against the drawn resistor length, outside CI
+LENGTHS ?= 14 17 20 24 28
+resistor-sweep:
+	python3 tools/resistor_sweep.py -j $(JOBS) $(LENGTHS)
 
 # main job: the whole-macro pattern at the typical corner
 pattern: layout

@@ -38,7 +38,7 @@ XNL2 LQB LQBG NL2 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1
 XNE2 NL2 CLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * feedback resistors
-XRL1 LQB LQG VSS rhigh w=0.5e-6 l=52e-6 $ as the bitcell
+XRL1 LQB LQG VSS rhigh w=0.5e-6 l=52e-6 $ the first cut's length, longer than the drawn cells' resistors because this latch is not drawn and its gate node carries no wiring
 XRL2 LQ LQBG VSS rhigh w=0.5e-6 l=52e-6
 
 * clear, LQB and the gates follow through the feedback

@@ -112,8 +112,8 @@ XGNY WLB Y GM VSS sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u 
 XGNX GM X VG VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ on before the access, less width than XGNY keeps the A1:A0 line light
 
 * wordline driver
-XDP WL WLB VWL VDD sg13_lv_pmos w=2.8u l=0.13u as=0.84p ad=0.84p ps=6.2u pd=6.2u $ 32 access gates and the wordline drawn across 16 cells, about 90 fF of wire
-XDN WL WLB VSS VSS sg13_lv_nmos w=1.1u l=0.13u as=0.33p ad=0.33p ps=2.8u pd=2.8u $ wordline down within 0.46 ns of WL_EN at ss
+XDP WL WLB VWL VDD sg13_lv_pmos w=2.8u l=0.13u as=0.84p ad=0.84p ps=6.2u pd=6.2u $ 32 access gates and 16 drawn cells, about 45 fF
+XDN WL WLB VSS VSS sg13_lv_nmos w=1.1u l=0.13u as=0.33p ad=0.33p ps=2.8u pd=2.8u $ with the earlier close tap, the wordline is down about 0.2 ns ahead of SAE at ss 125 C
 
 * strong header gate
 * H follows the wordline only on writes. H and the wordline both sit at 0 V in standby,

@@ -20,7 +20,7 @@ XT2 FOOT SAE VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.
 
 * local inverse of the sense enable
 XEP SAEB SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XEN1 SAEB SAE EN VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ stacked, off in standby; drives the drawn SAEB net, about 15 fF
+XEN1 SAEB SAE EN VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ stacked, off in standby; drives SAEB, about 4 fF of wire and 3 um of gate
 XEN2 EN SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ as XEN1
 
 * loser detect, powered only while sensing
@@ -52,8 +52,8 @@ XOP2 OQB OQBG OP2 VDD sg13_lv_pmos w=0.8u l=0.5u as=0.24p ad=0.24p ps=2.2u pd=2.
 XOPE2 OP2 SAE VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.48p ad=0.48p ps=3.8u pd=3.8u
 XON2 OQB OQBG ON2 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u $ as XON1
 XONE2 ON2 SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XR1 OQB OQG VSS rhigh w=0.5e-6 l=20e-6 $ as the bitcell
-XR2 OQ OQBG VSS rhigh w=0.5e-6 l=20e-6 $ as XR1
+XR1 OQB OQG VSS rhigh w=0.5e-6 l=10e-6 b=3 $ as the bitcell
+XR2 OQ OQBG VSS rhigh w=0.5e-6 l=10e-6 b=3 $ as XR1
 
 * output buffer
 XQP Q OQB VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ drives a flip-flop input; a 0.3 um gate leaks half as much as 0.2 um

@@ -14,6 +14,11 @@ XD4 CLKD4 CLKD3 VDD VSS timing_delay
 XTH CLKH CLKD4 VDD VSS timing_tap
 XTS CLKS CLKD3 VDD VSS timing_tap
 
+* tap the read wordline's end one stage ahead of the sense tap
+* The wordline falls through the WL_EN driver and two decoder stages, about as long as one chain
+* stage and the SAE driver take, so the wordline is down as SAE fires.
+XTW CLKW CLKD2 VDD VSS timing_tap
+
 * decode the enables
 XCEN CEN CE VDD VSS timing_inv_stack wp=0.3u lp=0.5u wn=0.2u $ static during an access, sized for leakage only
 XRDEN RDEN CEN WE VDD VSS timing_nor2 wpa=0.3u wpb=0.3u lp=0.5u wna=0.2u wnb=0.2u $ as XCEN
@@ -23,37 +28,38 @@ XWEI WEI WE_IN VDD VSS timing_inv_stack wp=0.5u lp=0.3u wn=0.3u $ closes DLE whe
 XRST RST RST_N VDD VSS timing_inv wp=1.2u lp=0.2u wn=0.2u $ RST_N reaches CLE and WL_EN within 0.3 ns at ss; longer gate against leakage
 
 * switch the line supply on from the rising edge to the hold tap
-XHEAD HEADN CLK CLKH VDD VSS timing_nor2s wpa=1u wpb=1u lp=0.13u wna=3u wnb=0.2u $ header on about 0.1 ns after CLK at ss; the tap input only holds it
-XHDR VDDL HEADN VDD VDD sg13_lv_pmos w=40u l=0.2u ng=20 as=12p ad=12p ps=80.6u pd=80.6u $ carries the burst of PCH_N, ISO, SAE, WL_EN and WEN into the drawn lines; a 0.2 um gate leaks far less for the same current
+XHEAD HEADN CLK CLKH VDD VSS timing_nor2s wpa=1u wpb=1u lp=0.13u wna=1.2u wnb=0.2u $ header on about 0.1 ns after CLK at ss; the tap input only holds it
+XHDR VDDL HEADN VDD VDD sg13_lv_pmos w=12u l=0.2u ng=6 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ as wide as the driver pMOS that switch together; a 0.2 um gate leaks far less for the same current
 
 * release precharge
-XPCHX PCHX CLK CLKH CE VDD VSS timing_oai21 wpa=1u wpc=0.3u wna=3u wnb=0.3u wnc=3u $ switches the PCH_N driver about 0.08 ns after CLK at ss
-XPCH PCH_N PCHX VDDL VDD VSS timing_drive wp=30u np=15 wn=1u $ widened with ISO, WEN and SAE for the lines drawn across 16 columns; the fall at the hold tap has no tight limit
+XPCHX PCHX CLK CLKH CE VDD VSS timing_oai21 wpa=1u wpc=0.3u wna=1u wnb=0.3u wnc=1u $ a third of the driver's gate
+XPCH PCH_N PCHX VDDL VDD VSS timing_drive wp=3u np=2 wn=1u $ 16 columns of 1.5 um gate and 4 fF of wire, about 100 fF; the fall at the hold tap has no tight limit
 
 * isolate the sense amplifiers
-XISOX ISOX CLK CE WE CLKS VDD VSS timing_oai211 wpa=1u wpb=0.3u wpc=0.5u wn=3u wnd=1u $ fast on writes; the tap branch follows the sense tap on reads
-XISO ISO ISOX VDDL VDD VSS timing_drive wp=24u np=12 wn=0.8u $ as XPCH
+XISOX ISOX CLK CE WE CLKS VDD VSS timing_oai211 wpa=1u wpb=0.3u wpc=0.5u wn=1.2u wnd=0.5u $ fast on writes; the tap branch follows the sense tap on reads
+XISO ISO ISOX VDDL VDD VSS timing_drive wp=2.5u np=2 wn=0.8u $ 16 columns of 1.0 um gate and 4 fF of wire, about 90 fF
 
 * enable the write drivers
-XWENX WENX CLK CE WE VDD VSS timing_nand3 wp=0.6u wn=2u $ weaker than XISOX, so that WEN follows ISO by about 0.09 ns at ss
-XWEN WEN WENX VDDL VDD VSS timing_drive wp=36u np=18 wn=2.5u $ as XPCH; the nMOS closes WEN well ahead of precharge
+XWENX WENX CLK CE WE VDD VSS timing_nand3 wp=0.6u wn=0.8u $ weaker than XISOX, so that WEN follows ISO by about 0.09 ns at ss
+XWEN WEN WENX VDDL VDD VSS timing_drive wp=3u np=2 wn=1.5u $ 16 columns of 2.4 um gate and 4 fF of wire, about 120 fF; the nMOS closes WEN well ahead of precharge
 
 * fire the sense amplifiers
 XSAEX SAEX CLK RDEN CLKS VDD VSS timing_nand3 wp=0.6u wn=2u $ its delay is part of the calibrated SAE time
-XSAE SAE SAEX VDDL VDD VSS timing_drive wp=40u np=20 wn=1.5u $ as XPCH
+XSAE SAE SAEX VDDL VDD VSS timing_drive wp=6u np=3 wn=1.5u $ 16 columns of 7.4 um gate and their drawn SAE, about 290 fF
 
-* open the wordline after precharge, close it at SAE on reads
+* open the wordline after precharge, close it as SAE fires on reads
 * WL_EN runs beside PCH_N rather than from it, and only the weaker WLX keeps it behind PCH_N (by about 0.09 ns
 * at ss and 0.04 ns at ff). RST_N cuts the pull-up through WLX while RST turns the reset nMOS on, so the two
 * fight only briefly.
-XWLX WLX CLK CE SAEX RST_N VDD VSS timing_nand4 wp=2u wn=2u $ nMOS weaker than XPCHX; pMOS turn WL_EN off within 0.3 ns of RST_N at ss
-XWL WL_EN WLX RST VDDL VDD VSS timing_drive_rst wp=12u np=6 wn=2u wnr=1u $ 55 fF within 0.45 ns at ss; closes about 0.1 ns after SAE
+XWCX WCX CLK RDEN CLKW VDD VSS timing_nand3 wp=0.6u wn=1u $ as XSAEX, one chain stage earlier, into a lighter gate
+XWLX WLX CLK CE WCX RST_N VDD VSS timing_nand4 wp=1u wn=1u $ nMOS weaker than XPCHX; pMOS turn WL_EN off within 0.3 ns of RST_N at ss
+XWL WL_EN WLX RST VDDL VDD VSS timing_drive_rst wp=3u np=2 wn=1.5u wnr=1u $ the decoder's 30 um of gate and 40 fF of wire, about 85 fF
 
 * enable the control latches
 XCLE CLE CLK CLKH RST VDD VSS timing_nor3s wp=2u np=1 lp=0.13u wpc=2u npc=1 lpc=0.13u wna=2u wnb=0.3u wnc=1u $ 45 fF down within 0.25 ns of CLK and 0.3 ns of RST_N at ss
 
 * enable the data latches
-XDLE DLE CLK CLKH WEI VDD VSS timing_nor3s wp=8u np=4 lp=0.13u wpc=4u npc=2 lpc=0.2u wna=6u wnb=0.3u wnc=1u $ a five times stronger pull-up than the first cut, so that the data latches of 16 drawn write drivers resolve while CLK is low at ss
+XDLE DLE CLK CLKH WEI VDD VSS timing_nor3s wp=4u np=2 lp=0.13u wpc=2u npc=1 lpc=0.2u wna=3u wnb=0.3u wnc=1u $ 16 columns of about 5.4 um gate and 4 fF of wire, about 180 fF; the data latches must resolve while CLK is low at ss
 
 .ends timing
 

@@ -39,8 +39,8 @@ XNL2 LQB LQBG NL2 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1
 XNE2 NL2 DLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * feedback resistors
-XRL1 LQB LQG VSS rhigh w=0.5e-6 l=20e-6 $ as the bitcell
-XRL2 LQ LQBG VSS rhigh w=0.5e-6 l=20e-6
+XRL1 LQB LQG VSS rhigh w=0.5e-6 l=10e-6 b=3 $ as the bitcell
+XRL2 LQ LQBG VSS rhigh w=0.5e-6 l=10e-6 b=3
 
 * tri-state bitline drivers, BL follows D
 * The WEN device of the stack whose data device is on sees the whole supply in standby,

@@ -269,87 +269,250 @@ Drawn column
 ------------
 
 ``layout/column.py`` draws the bitcell, precharge, write driver and sense amplifier with the kit's MOS and rhigh
-PCells, and abuts them into the column: write driver at the bottom, sense amplifier, 16 cells and the precharge on
-top. Each leaf cell is a stack of bands. A band is one row of single-finger devices, each with its gate contacted
-above the active, and a channel of Metal3 tracks over it, one a net. Metal2 stubs drop from every terminal to its
-track, a net in two bands is joined by a Metal4 strap, and BL, BLB, VDD, VSS, Q and D run through every cell on
-Metal4 at fixed x. Two stacked devices whose middle node has no other connection share it on Metal1. Each latch
-resistor is two rhigh bars end to end in one row across the cell, so the two resistors of a latch have one shape
-and orientation, and each inverter sits at the end of the bar that drives its gate. The sense amplifier's input
-and load pairs are split in two and placed ABBA between dummies. Every band holds a substrate tie beside its nMOS
-and a well tie beside its pMOS. The precharge holds pMOS only, so it has a well tie and no substrate tie.
+PCells, each device placed and each wire drawn where its cell needs it, and abuts them into the column: write
+driver at the bottom, sense amplifier, 16 cells and the precharge on top. The pitch is 12 um. BL and BLB run on
+Metal2 at the cell edges, VSS and VDD on Metal4, and each horizontal line (WL, VDDC, PCH_N, SAE, ISO, WEN, DLE)
+crosses the pitch once on Metal3. Each latch resistor is one rhigh serpentine of four stripes, and the two
+resistors of a latch have one shape and orientation.
 
-The column is 32.6 by 206.84 um (6743 um2): cells 9.66 um tall, precharge 2.26 um, write driver 19.95 um and sense
-amplifier 30.07 um (``signoff run signoff/column.toml``, which passed DRC, LVS and the row column_write_read at
-every corner). Per column, the extraction gave 5.4 fF on each wordline, 2.8 fF on each row supply, 19 fF on DLE,
-10 fF on WEN, 16 fF on SAE and 11 fF on ISO, where the schematic had carried 40 fF for each line across all 16
-columns.
+The bitcell's devices are mirror-symmetric about the centre line: the access and pull-down devices stand beside
+the bitline and share the storage node's diffusion, the two pull-ups share one n-well tied under the VDD line, and
+the gate nodes cross the centre once, each on Metal1 and Metal2. The write driver is two mirror-image halves, one
+nMOS and one pMOS row each, with DLE between the rows. The sense amplifier's input and load pairs are two rows each,
+crossed AB/BA between dummies, so SN and SNB are mirror images. The tail, the enable inverter and the SAE-gated
+devices of the output latch sit on one short SAE line, and TAIL runs up the centre to the latch.
 
-The drawn column changed these sizes, each checked with ``signoff sim signoff/dawra.toml BENCH --corner C``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Change
-     - Reason
-   * - bitcell, data latch, output latch
-     - rhigh 52 um to 20 um (two bars of 10 um)
-     - the drawn gate nodes carry 4 to 5.5 fF of wiring, about as much as the gates themselves
-   * - row decoder
-     - always-on row header 0.8 um to 1.2 um
-     - the row supply recovers after the write of 16 drawn cells
-   * - timing block
-     - DLE pull-up stack about five times stronger, line drivers and header about twice as wide
-     - the drawn lines of 16 columns load DLE with about 420 fF and SAE with about 450 fF
-   * - sense amplifier
-     - SAEB inverter nMOS 0.3 um to 0.6 um
-     - the drawn SAEB net
-
-With these, write time at ss, -40 C is 7.59 ns, read access at ss, 1.08 V is 4.47 ns at 125 C, the least critical
-charge at fs, 125 C is 48.9 fC (47.0 fC double exponential), sa_offset is 45.4 mV (mean plus 3 sigma of 40
-samples), and the column writes and reads back both values at every corner. Rows that moved by more than 10% from
-the schematic:
+The first drawing, at 32.6 um pitch with a Metal3 track for each net across each band, carried 63 and 37 fF on BL
+and BLB and 19 fF of DLE in each column. ``make wiring`` prints the redrawn column's nets against the wiring budget
+(``signoff run signoff/column.toml`` on the final drawing):
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Schematic
-     - Extracted
-     - Cause
-   * - read_access
-     - 2.78 ns
-     - 4.47 ns
-     - the sense latch nodes carry about 28 fF, the output latch nodes 14 fF and the detector outputs 7 to 10 fF
-       of drawn wiring, so the latch resolves and writes its output stage more slowly; the 5 ns row is met and the
-       3 ns stretch row is listed in ``signoff/pending``
-   * - qcrit
-     - 42.49 fC
-     - 48.9 fC
-     - the drawn storage and gate nodes add capacitance, which more than offsets the shorter resistor
-   * - average_power
-     - 186.8 uW
-     - 333.3 uW
-     - the drawn lines of 16 columns, the wired latch nodes and the wider line drivers, split below
-   * - sense_split
-     - 224.2 mV
-     - 139.2 mV
-     - the wider SAE driver fires the sense amplifiers earlier on their drawn load, so the bitlines split less
+   * - Nets
+     - Largest
+     - Budget
+     - Pair difference
+   * - BL, BLB
+     - 29.7 fF
+     - 30 fF, 10%
+     - 0.6%
+   * - SN, SNB
+     - 7.9 fF
+     - 8 fF, 5%
+     - 3.5%
+   * - cell Q, QB and QG, QBG
+     - 0.84 and 1.45 fF
+     - pairs within 10%
+     - 3.3% and 1.3%
+   * - LQ, LQB and OQ, OQB
+     - 1.96 and 2.62 fF
+     - 8 fF, 10%
+     - 0.9% and 5.0%
+   * - PCH_N, ISO, SAE, WEN, DLE
+     - 1.35, 2.22, 3.99, 3.12, 3.80 fF
+     - 4 fF
+     -
+   * - WL, VDDC in one cell
+     - 1.90, 2.24 fF
+     - 2.5 fF
+     -
+   * - SAEB, DLEN, WENN, SNX, DB
+     - 4.20, 4.81, 3.44, 3.09, 1.82 fF
+     - 5 fF
+     -
 
-The drawn column costs power and leakage. Average power at tt rose from 186.8 to 333.3 uW (``signoff sim
-signoff/dawra.toml power --corner tt``), and stays on the pending list. The supply split (``signoff sim
-offline/blocks.toml power_split --corner tt``) gives 182.8 uW in the columns (91.8 on the schematic), 115.5 uW in
-the timing block and its lines (67.2), 30.3 uW in the decoder and row supplies (23.1) and 4.6 uW in the control
-latches. The columns now switch their drawn internal nodes, about 28 fF on each sense latch node, and the lines of
-16 drawn columns, and the timing block drives those lines with twice the width. The standby current at ff, 125 C, 1.32 V is
-1.949 uA against 2 uA (``signoff sim signoff/dawra.toml standby --corner ff``), and the leakage bench gives 179 nA
-for the timing block, whose wider line drivers and header hold more off width, 75.8 nA for the decoder and
-25.3 nA for one column (``signoff sim offline/blocks.toml leakage --corner ff``). The write margin at sf, -40 C
-over 40 samples is 4.64 ns (``signoff sim signoff/dawra.toml write_margin --corner sf``).
+Two rounds of the sense amplifier left SAE at 7.3 and 6.7 fF and SAEB at 5.8 and 5.5 fF, because the tail sat
+7.6 um above the SAE line and took it on a long riser. The tail and the enable inverter now sit on the SAE line.
 
-The offline block benches (``offline/blocks.toml``) still load the timing block and the decoder with the
-schematic's estimated lines, so their delays are not those of the drawn column.
+Resistor sweep
+--------------
+
+The compact cell carries far less wiring on its gate nodes (1.45 fF against 4.3 fF), so the 20 um resistor of the
+first drawing left critical charge at 26.3 fC at fs, 125 C. ``make resistor-sweep`` (``tools/resistor_sweep.py``,
+each length drawn and extracted in a copy of 5c595a3, qcrit and write benches of ``offline/crossings.toml``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (um)
+     - qcrit fs, 125 C (fC)
+     - qcrit ss MOS, bcs rhigh, 125 C (fC)
+     - write ss, -40 C (ns)
+     - write sf, -40 C (ns)
+   * - 20
+     - 26.30
+     - 25.88
+     - 5.06
+     - 4.41
+   * - 24
+     - 29.13
+     - 28.48
+     - 5.48
+     - 4.86
+   * - 28
+     - 32.12
+     - 31.23
+     - 5.91
+     - 5.29
+   * - 32
+     - 35.17
+     - 33.95
+     - 6.38
+     - 5.76
+   * - 36
+     - 38.14
+     - 36.93
+     - 6.89
+     - 6.27
+   * - 40
+     - 41.39
+     - 39.83
+     - 7.40
+     - 6.78
+   * - 44
+     - 44.89
+     - 42.72
+     - 7.95
+     - 7.33
+
+Critical charge grows by about 0.74 fC and write time by about 0.13 ns for each um, so no length keeps margin to
+both 40 fC and 8 ns. The cell, the data latch and the output latch take 40 um: 41.4 fC at fs (1.4 fC of margin),
+39.8 fC at the crossing of ss MOS with bcs rhigh (0.2 fC short, listed in ``signoff/pending``), and 7.40 ns of write
+time at ss (0.6 ns of margin). 44 um would leave 0.05 ns, and at 40 um BL already carries 29.7 fF of its 30 fF. The
+least critical charge is the cell's in every case, and the latches held at least that charge.
+
+Circuits sized to the drawn loads
+---------------------------------
+
+The line drivers were counted from the gate width that each line carries in 16 columns (about 1.5 fF per um at
+0.13 um) and the drawn wiring, then simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Gate a column
+     - Load of 16 columns
+     - Driver pMOS, before and now
+   * - PCH_N
+     - 1.5 um
+     - about 60 fF
+     - 30 um, 3 um
+   * - ISO
+     - 1.0 um
+     - about 60 fF
+     - 24 um, 2.5 um
+   * - WEN
+     - 2.4 um
+     - about 110 fF
+     - 36 um, 3 um
+   * - SAE
+     - 7.4 um
+     - about 240 fF
+     - 40 um, 6 um
+   * - DLE
+     - 4.9 um and a long gate
+     - about 190 fF
+     - 8 um stack, 4 um stack
+   * - WL_EN
+     - decoder
+     - about 85 fF
+     - 12 um, 3 um
+
+The line header went from 40 to 12 um, and the predrivers to about a third of their driver's gate. The read
+wordline now closes from a tap one chain stage ahead of the sense tap, through its own NAND, so that it falls as
+SAE fires: at ss, 125 C the wordline fell 1.93 ns after the clock and SAE rose at 2.14 ns, and the bitlines ended
+0.24 V below VDD against 0.46 V before (a traced run of the access bench on the 20 um drawing). A further trim of
+the decoder (wordline driver 1.8 um, row gate pMOS 0.6 um) and of the line drivers and header (about two thirds of
+the widths above) saved 4 uW, but the wordline then opened so late at ss, -40 C that it closed with the bitlines
+split by 34 mV at SAE against the 100 mV of sense_split (the crossings run of 5c595a3), and 20 mV with the decoder
+alone restored (``signoff sim signoff/dawra.toml access --corner ss``). Both keep the sizes of the table.
+
+Average power
+-------------
+
+Three attempts on the redrawn column are recorded, each with ``signoff sim signoff/dawra.toml power --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Average power
+   * - redrawn column, 20 um resistors, drivers counted from the drawn loads
+     - 160.6 uW
+   * - decoder and timing drivers trimmed further (taken back, see above)
+     - 156.6 uW
+   * - 40 um resistors from the resistor sweep, with the trims (5c595a3)
+     - 172.0 uW
+
+The supply split of the second and third (the power bench with a zero-volt source in each block's supply, in a copy of its
+run folder) shows where the 40 um resistors cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 20 um (uW)
+     - 40 um (uW)
+     - Budget (uW)
+   * - precharge (bitlines and sense nodes restored)
+     - 30.3
+     - 33.9
+     -
+   * - write drivers
+     - 27.7
+     - 34.8
+     -
+   * - sense amplifiers
+     - 27.3
+     - 29.1
+     -
+   * - columns in all
+     - 85.3
+     - 97.8
+     - 75.5
+   * - timing block and its lines
+     - 48.4
+     - 47.6
+     - 42.5
+   * - decoder and row supplies
+     - 18.2
+     - about 22
+     - 15
+   * - control latches
+     - 4.5
+     - 4.5
+     - 5
+
+A write at 40 um takes twice as long to flip each cell, and for that time the written cells conduct from the
+write driver's pMOS through the access device into the low node, and from the row supply through the pull-up into
+the bitline held low. That fight, and 8 fF more on each bitline, cost about 15 uW. Split by cycle (20 um), a
+write takes 0.71 pJ in precharge, 0.70 pJ in the write drivers and 0.59 pJ in the decoder and row supplies, and a
+read 1.05 pJ in the sense amplifiers and 1.25 pJ in the timing block, of which SAE's 290 fF is about 0.42 pJ. The
+row stays on the pending list with the macro's figure.
+
+Sense amplifier offset
+----------------------
+
+The sense_offset bench at tt on the extracted sense amplifier with 40 um resistors gives mean plus 3 sigma of
+42.2 mV and mean minus 3 sigma of -25.3 mV over 40 samples (``signoff sim signoff/dawra.toml sense_offset
+--corner tt``), a mean of 8.4 mV against 7.7 mV on the schematic and 18.4 mV on the first drawing. With the input
+pair drawn at 0.13 um (the planted fault short_sense_pair) mean plus 3 sigma reaches 59.4 mV, and the row now
+catches it.
+
+CI time
+-------
+
+The first drawn column's CI run took 438 CPU minutes. On the redrawn column the access bench took 193 s of analysis
+at ss, 125 C, against 11.6 to 12.6 minutes before. Its largest time step (0.5 ns) is not where the time goes: 2 ns
+and 20 ns gave the same access time to 0.01% and the same split in 192 and 189 s. The pattern's checkerboard half
+took 761 s at tt with the tight tolerances and 602 s with ``reltol=3e-3 trtol=14``, and every Q sample of the
+relaxed run was that of the tight one, within 0.4 uV (copies of the run folder of ``signoff sim signoff/dawra.toml
+pattern --corner tt``, two runs side by side). The pattern now takes those tolerances. Only tt was compared. The
+pattern's inputs now change with the clock's own ramp through kit buffers in place of 22 launching flip-flops, and
+with them the function rows passed at tt with 512 bits (``signoff sim signoff/dawra.toml pattern --corner tt``,
+11.3 CPU minutes a half before the relaxed tolerances).
 
 Model and interface block
 -------------------------

@@ -6,7 +6,8 @@ concrete cases through it by hand and reported only faults that they could show.
 serious it is, what was changed, and the bench or run that covers it. A second reading of the plan added the cases
 R13 to R17. After the first cut was measured the plan was revised (hardened control latches in place of the kit
 flip-flops, the read wordline closed at sense enable, new energy and standby budgets), and a reading of the revision
-added R18 to R23. Where a part is not built yet, the last column says so, and the case stands on the pending list.
+added R18 to R23. The first drawn column missed the power row, and a reading of the plan's revision for its
+redrawing added R24 to R30 (R25 and R29 concern the model and are taken up with it). Where a part is not built yet, the last column says so, and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +184,39 @@ added R18 to R23. Where a part is not built yet, the last column says so, and th
      - The control latches drive their loads from the gate node behind the resistor, which such a strike moves by
        far less. The sense tap is placed from the least bitline split of the whole macro.
      - qcrit bench (every control latch node); access bench, own row sense_split at every corner
+   * - R24
+     - The first drawn column took 333 uW at tt. A compact drawing alone brings back only about the schematic's 187 uW,
+       because the timing block spent 1.34 pJ a cycle against 0.55 pJ in its lines, with line drivers of 20 to 40 um.
+     - serious
+     - The column is redrawn within a wiring budget, and the line drivers, header and decoder are sized from the
+       gate widths and the extracted wiring they drive, with a count in the design notes beside the energy table.
+     - power bench (row average_power) on the extracted column, with the supply split by block in the design notes
+   * - R26
+     - Dropping the supply switches of the output latch and the data latch would save their gate load on SAE and
+       DLE, but the latch then fights its own restoring current on every flip, and a narrower switch lowers critical
+       charge.
+     - serious
+     - The switches stay at 1.6 um in both latches, and the power budget takes no saving from them.
+     - qcrit bench, which strikes every latch node; power split in the design notes
+   * - R27
+     - The wiring budget bounded neither the latch storage nodes nor the local enables and detector nodes, and a
+       compact cell with less wiring on its gate nodes loses critical charge at the 20 um resistor.
+     - serious
+     - The budget bounds LQ, LQB, OQ and OQB (8 fF) and SAEB, DLEN, WENN, SNX, SNBX, DB and DT (5 fF). The
+       resistor of the cell and of the latches is chosen again by ``make resistor-sweep`` on the compact drawing.
+     - ``make wiring``, ``make resistor-sweep`` (table in the design notes), qcrit rows at every corner
+   * - R28
+     - The first drawing put 63 fF on BL against 37 fF on BLB and 6.1 fF on the cell's Q against 3.4 fF on QB, and
+       left the sense amplifier a mean offset of 18.4 mV against 7.7 mV on the schematic.
+     - serious
+     - The bitcell and precharge are drawn mirror-symmetric about the centre line, the sense pairs common-centroid
+       with mirror-image latch nodes, and the budget holds each pair within 10% (the sense nodes within 5%).
+     - ``make wiring``; tests/test_layout.py (mirror symmetry of the cell's devices, one resistor shape); sense_offset
+       bench with its mean in the design notes; read_snm in both states
+   * - R30
+     - The plan kept every bench but the pattern under 5 CPU minutes, while the CI run of 9867586 took 438 CPU minutes,
+       which a machine of 2 cores cannot finish within 120 minutes.
+     - serious
+     - One rhigh serpentine a resistor instead of two bars, the pattern's inputs launched at the clock edge through
+       kit buffers instead of 22 kit flip-flops, and the CPU figures of each bench measured and kept in the README.
+     - the CPU time that .ci/run prints at its end; CPU minutes of each macro bench in the README

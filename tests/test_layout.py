@@ -54,10 +54,19 @@ def test_column_is_abutted_from_its_cells(drawn):
 @pytest.mark.parametrize("name", ["bitcell", "write_driver", "sense_amp"])
 def test_latch_resistors_share_shape_and_orientation(drawn, name):
     layout = read(drawn / f"{name}.gds")
-    bodies = [shape.dbbox() for shape in layout.top_cell().shapes(layout.layer(128, 0)).each()]
-    assert len(bodies) == 4
-    assert all(body.width() > body.height() for body in bodies)
-    assert len({(round(body.width(), 3), round(body.height(), 3)) for body in bodies}) == 1
+    top = layout.top_cell()
+    bodies = list(db.Region(top.begin_shapes_rec(layout.layer(128, 0))).merged().each())
+    print(name, [body.bbox() for body in bodies])
+    assert len(bodies) == 2
+
+    # compare each body's poly, moved to the origin, so that a rotated or mirrored copy differs
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    shapes = []
+    for body in bodies:
+        box = body.bbox()
+        shapes.append((poly & db.Region(box)).moved(-box.left, -box.bottom))
+    assert (shapes[0] ^ shapes[1]).is_empty()
+    assert not shapes[0].is_empty()
 
 
 @pytest.mark.parametrize("name", sorted(NODES))
@@ -69,3 +78,15 @@ def test_storage_and_gate_nodes_are_labelled(drawn, name):
             if shape.is_text():
                 texts.add(shape.text_string.lower())
     assert set(NODES[name]) <= texts
+
+
+@pytest.mark.parametrize("name", ["bitcell", "precharge"])
+def test_cell_devices_are_mirror_symmetric(drawn, name):
+    layout = read(drawn / f"{name}.gds")
+    top = layout.top_cell()
+    mirror = db.Trans(db.Trans.M90, db.Vector(round(12.0 / layout.dbu), 0))
+    for layer in [(1, 0), (31, 0)]:
+        region = db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+        print(name, layer, region.area())
+        assert not region.is_empty()
+        assert (region ^ region.transformed(mirror)).is_empty()

@@ -131,23 +131,21 @@ def test_reset_pulses_straddle_the_right_edges():
     assert reset.count(" 0 ") >= 3 and f"{second_end:.4e}" in reset
 
 
-def test_registered_inputs_are_set_half_a_period_before_their_launch_edge():
+def test_edge_launched_inputs_change_with_the_clock_edge():
     cycles = pattern.pattern_cycles()
-    text = pattern.stimulus(cycles, registered=True)
+    text = pattern.stimulus(cycles, at_edge=True)
+    clock = next(line for line in text.split("\n") if line.startswith("VCLK "))
     we = next(line for line in text.split("\n") if line.startswith("VWE "))
     print(we)
-    assert we.startswith("VWE we_d 0 PWL(0 0 ")
-    assert f"{pattern.edge(0) - pattern.PERIOD / 2:.4e} 0 " in we
-    flops = [line for line in text.split("\n") if line.startswith("XR")]
-    assert len(flops) == 2 + 4 + pattern.BITS
-    assert "XRWE we_src we_qn clk we_d rst_src vddb 0 sg13g2_dfrbp_1" in flops
+    assert we.startswith("VWE we_src 0 PWL(0 0 ")
+    assert f"{pattern.edge(0):.4e} 0 " in we and f"{pattern.edge(0):.4e} 0 " in clock
+    assert "sg13g2_dfrbp_1" not in text
 
 
-def test_registered_stimulus_must_start_low():
-    with pytest.raises(ValueError):
-        pattern.stimulus([pattern.Cycle(1, 1, 3, 0x0001)], registered=True)
-    unregistered = pattern.stimulus([pattern.Cycle(1, 1, 3, 0x0001)])
-    assert "XR" not in unregistered
+def test_delayed_inputs_change_after_the_clock_edge():
+    text = pattern.stimulus([pattern.Cycle(), pattern.Cycle(1, 1, 3, 0x0001)])
+    we = next(line for line in text.split("\n") if line.startswith("VWE "))
+    assert f"{pattern.edge(0) + pattern.INPUT_DELAY:.4e} 0 " in we
 
 
 def test_halves_make_the_whole_pattern_and_the_inverse_starts_written():

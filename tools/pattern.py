@@ -79,7 +79,7 @@ def standby_cycles(word=3):
 
 STANDBY_TAIL = 1.5e-6
 COLUMN_BENCHES = ("column_cpu", "write_margin")
-REGISTERED_BENCHES = ("pattern_checkerboard", "pattern_inverse")
+EDGE_BENCHES = ("pattern_checkerboard", "pattern_inverse")
 
 
 def reset_cycles():
@@ -124,13 +124,14 @@ def pwl(points):
     return " ".join(words)
 
 
-def signal_steps(values, registered=False):
-    """Steps of one input: each cycle's value is applied INPUT_DELAY after the previous rising edge, or, for an
-    input launched by a flip-flop, half a period before the previous rising edge, so that the flip-flop takes it
-    at that edge."""
+def signal_steps(values, at_edge=False):
+    """Steps of one input: each cycle's value is applied INPUT_DELAY after the previous rising edge, or, where
+    at_edge, with the previous rising edge itself. An input that moves with the clock's own ramp, through a
+    buffer like the clock's, changes earlier than a flip-flop's clock-to-Q would, so the latches' hold is tested
+    at least as hard as from a launching flip-flop."""
     steps = [(0.0, values[0])]
     for number, value in enumerate(values[1:], start=1):
-        steps.append((edge(number - 1) - PERIOD / 2 if registered else edge(number - 1) + INPUT_DELAY, value))
+        steps.append((edge(number - 1) if at_edge else edge(number - 1) + INPUT_DELAY, value))
     return steps
 
 
@@ -170,14 +171,7 @@ def initial_state(columns, top="xdut.", words=None):
     return cards
 
 
-def launch_flops(names):
-    """Kit flip-flops on the macro's clock that launch the inputs, cleared by the power-on reset."""
-    lines = ["* launch every input from a kit flip-flop on the macro's own clock"]
-    lines += [f"XR{name.upper()} {name}_src {name}_qn clk {name}_d rst_src vddb 0 sg13g2_dfrbp_1" for name in names]
-    return lines
-
-
-def input_steps(cycles, pulses=(), registered=False):
+def input_steps(cycles, pulses=(), at_edge=False):
     """Steps (time, bit) of every input of the macro, the clock and reset first."""
     clock = [(0.0, 0)]
     for number in range(len(cycles)):
@@ -188,10 +182,8 @@ def input_steps(cycles, pulses=(), registered=False):
     inputs = {"ce": [cycle.ce for cycle in cycles], "we": [cycle.we for cycle in cycles]}
     inputs |= {f"a{bit}": [cycle.address >> bit & 1 for cycle in cycles] for bit in range(4)}
     inputs |= {f"d{bit}": [data >> bit & 1 for data in held_data(cycles)] for bit in range(BITS)}
-    if registered and any(values[0] for values in inputs.values()):
-        raise ValueError("a registered stimulus must start with every input low, as the cleared flip-flops hold it")
     steps = {"clk": clock, "rst": reset}
-    steps |= {name: signal_steps(values, registered) for name, values in inputs.items()}
+    steps |= {name: signal_steps(values, at_edge) for name, values in inputs.items()}
     return steps
 
 
@@ -209,7 +201,7 @@ def vectors(cycles, pulses=()):
     return "\n".join(lines) + "\n"
 
 
-def stimulus(cycles, tail=0.0, pulses=(), columns=None, registered=False, words=None):
+def stimulus(cycles, tail=0.0, pulses=(), columns=None, at_edge=False, words=None):
     lines = [GENERATED, f"* {len(cycles)} cycles: " + " ".join(cycle.kind[0] for cycle in cycles), ""]
     # Start every cell from a written state, because an operating point leaves all 256 cells
     # metastable at the same voltage, and their joint fall has stopped ngspice at the slow corner.
@@ -218,13 +210,10 @@ def stimulus(cycles, tail=0.0, pulses=(), columns=None, registered=False, words=
     else:
         lines += initial_state(columns, top="")
     lines.append("")
-    steps = input_steps(cycles, pulses, registered)
+    steps = input_steps(cycles, pulses, at_edge)
     for name, signal in steps.items():
-        source = "clk_src" if name == "clk" else "rst_src" if name == "rst" else f"{name}_{'d' if registered else 'src'}"
         levels = [(time, level(bit)) for time, bit in signal]
-        lines.append(f"V{name.upper()} {source} 0 PWL({pwl(levels)})")
-    if registered:
-        lines += launch_flops([name for name in steps if name not in ("clk", "rst")])
+        lines.append(f"V{name.upper()} {name}_src 0 PWL({pwl(levels)})")
     lines.append(f".param tstop={edge(len(cycles)) + tail:.4e}")
     return "\n".join(lines) + "\n"
 
@@ -314,6 +303,9 @@ def half_deck(name, header, netlist):
         "* tie every node to ground through 1 Tohm, because the floating stack node of an idle flip-flop",
         "* stopped the run at sf, -40 C with a time step too small",
         ".option rshunt=1e12",
+        "* Relax the tolerances, which at tt left every Q sample as the tight run's and took a fifth less CPU time",
+        "* (design notes, CI time).",
+        ".option reltol=3e-3 trtol=14",
         "* sample Q at the end of every cycle, 1 ns before the next edge",
         ".tran 20n {tstop}",
         ".control",
@@ -384,7 +376,7 @@ def main():
             columns = ["xcol"] if name in COLUMN_BENCHES else None
             pulses = reset_pulses() if name == "reset" else ()
             words = HALVES["inverse"][1] if name == "pattern_inverse" else None
-            path.write_text(stimulus(make(), tail, pulses, columns, name in REGISTERED_BENCHES, words))
+            path.write_text(stimulus(make(), tail, pulses, columns, name in EDGE_BENCHES, words))
             print(f"pattern: wrote {path}")
         return
     if args.action == "cputime":
