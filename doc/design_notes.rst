@@ -284,7 +284,7 @@ devices of the output latch sit on one short SAE line, and TAIL runs up the cent
 
 The first drawing, at 32.6 um pitch with a Metal3 track for each net across each band, carried 63 and 37 fF on BL
 and BLB and 19 fF of DLE in each column. ``make wiring`` prints the redrawn column's nets against the wiring budget
-(``signoff run signoff/column.toml`` on the final drawing):
+(the extracted netlists of ``signoff run signoff/column.toml`` in the CI run of 257963d):
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +294,9 @@ and BLB and 19 fF of DLE in each column. ``make wiring`` prints the redrawn colu
      - Budget
      - Pair difference
    * - BL, BLB
-     - 29.7 fF
+     - 29.3 fF
      - 30 fF, 10%
-     - 0.6%
+     - 0.2%
    * - SN, SNB
      - 7.9 fF
      - 8 fF, 5%
@@ -304,11 +304,15 @@ and BLB and 19 fF of DLE in each column. ``make wiring`` prints the redrawn colu
    * - cell Q, QB and QG, QBG
      - 0.84 and 1.45 fF
      - pairs within 10%
-     - 3.3% and 1.3%
+     - 3.3% and 1.2%
    * - LQ, LQB and OQ, OQB
      - 1.96 and 2.62 fF
      - 8 fF, 10%
      - 0.9% and 5.0%
+   * - LQG, LQBG and OQG, OQBG
+     - 2.69 and 2.95 fF
+     - pairs within 10%
+     - 3.9% and 2.4%
    * - PCH_N, ISO, SAE, WEN, DLE
      - 1.35, 2.22, 3.99, 3.12, 3.80 fF
      - 4 fF
@@ -379,14 +383,21 @@ each length drawn and extracted in a copy of 5c595a3, qcrit and write benches of
 Critical charge grows by about 0.74 fC and write time by about 0.13 ns for each um, so no length keeps margin to
 both 40 fC and 8 ns. The cell, the data latch and the output latch take 40 um: 41.4 fC at fs (1.4 fC of margin),
 39.8 fC at the crossing of ss MOS with bcs rhigh (0.2 fC short, listed in ``signoff/pending``), and 7.40 ns of write
-time at ss (0.6 ns of margin). 44 um would leave 0.05 ns, and at 40 um BL already carries 29.7 fF of its 30 fF. The
-least critical charge is the cell's in every case, and the latches held at least that charge.
+time at ss in the sweep (0.6 ns of margin). 44 um would leave 0.05 ns there, and since the stripes run along the
+column, its cell would be 1 um taller and BL would carry about 31 fF (29.3 fF at 40 um, against 30 fF). The least
+critical charge is the cell's in every case, and the latches held at least that charge. The sweep's copies carried
+the trimmed drivers that were later taken back (next section); with the counted drivers the write bench gave
+7.04 ns at ss, -40 C and the qcrit command 41.39 fC at fs, 125 C (CI run of 257963d).
 
 Circuits sized to the drawn loads
 ---------------------------------
 
 The line drivers were counted from the gate width that each line carries in 16 columns (about 1.5 fF per um at
-0.13 um) and the drawn wiring, then simulated:
+0.13 um) and the drawn wiring of ``make wiring``, then simulated. The comments in ``cells/timing.sp`` count the
+budget's 4 fF of wire a column instead, so their loads are somewhat larger. The energy column is the line's
+C V squared at 1.2 V times the share of cycles on which it toggles in the power bench (every cycle, or the writes or
+the reads alone), beside the architecture's energy table, which gives the five column lines 0.55 pJ a cycle
+together:
 
 .. list-table::
    :header-rows: 1
@@ -394,30 +405,37 @@ The line drivers were counted from the gate width that each line carries in 16 c
    * - Line
      - Gate a column
      - Load of 16 columns
+     - Counted energy a cycle
      - Driver pMOS, before and now
    * - PCH_N
      - 1.5 um
      - about 60 fF
+     - 0.09 pJ, every cycle
      - 30 um, 3 um
    * - ISO
      - 1.0 um
      - about 60 fF
+     - 0.09 pJ, every cycle
      - 24 um, 2.5 um
    * - WEN
      - 2.4 um
      - about 110 fF
+     - 0.08 pJ, writes
      - 36 um, 3 um
    * - SAE
      - 7.4 um
      - about 240 fF
+     - 0.17 pJ, reads
      - 40 um, 6 um
    * - DLE
      - 4.9 um and a long gate
      - about 190 fF
+     - 0.14 pJ, writes
      - 8 um stack, 4 um stack
    * - WL_EN
      - decoder
      - about 85 fF
+     - 0.12 pJ, every cycle
      - 12 um, 3 um
 
 The line header went from 40 to 12 um, and the predrivers to about a third of their driver's gate. The read
@@ -501,6 +519,18 @@ The sense_offset bench at tt on the extracted sense amplifier with 40 um resisto
 pair drawn at 0.13 um (the planted fault short_sense_pair) mean plus 3 sigma reaches 59.4 mV, and the row now
 catches it.
 
+Standby on the redrawn column
+-----------------------------
+
+The leakage bench at ff, 125 C, 1.32 V on the final drawing (``signoff sim --out build/leakage offline/blocks.toml
+leakage --corner ff`` on 257963d) gave 4.98 nA a cell, 25.4 nA a column periphery, 8.2 nA a control latch,
+75.8 nA for the decoder with its headers and 74.1 nA for the timing block, 1.880 uA for the macro against the 2 uA
+row. The timing block went from 115 nA to 74.1 nA with its 12 um header and smaller drivers, and with the decoder
+it takes 0.150 uA of the 0.2 uA that the architecture's standby table gives the decoder, row headers, timing and
+line drivers together. It is still over the 60 nA that an earlier plan gave the timing block alone. The cell
+(4.0 nA planned) and the column periphery (22 nA planned) stay over their lines of the table, as before, and the
+reserve takes the difference.
+
 CI time
 -------
 
@@ -513,6 +543,32 @@ pattern --corner tt``, two runs side by side). The pattern now takes those toler
 pattern's inputs now change with the clock's own ramp through kit buffers in place of 22 launching flip-flops, and
 with them the function rows passed at tt with 512 bits (``signoff sim signoff/dawra.toml pattern --corner tt``,
 11.3 CPU minutes a half before the relaxed tolerances).
+
+The relaxed tolerances did not hold at the cold corners. In the CI run of 257963d both halves at ss and sf
+(-40 C) stopped with a time step too small at the bench's clock buffer, 237 to 484 ns into the run, so the row
+function had no figure at two corners. Runs of ``signoff sim -j 2 signoff/dawra.toml pattern --corner ss,sf``
+in two copies of 257963d, eight ngspice runs on the eight cores, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerances
+     - ss
+     - sf
+   * - ngspice's own (reltol 1e-3, trtol 7)
+     - 512 bits, 13.3 and 12.6 CPU minutes
+     - 512 bits, 13.2 and 13.2 CPU minutes
+   * - reltol 3e-3 alone
+     - checkerboard 10.6 minutes; inverse stopped at CLK, 158 ns
+     - checkerboard 10.8 minutes; inverse stopped at CLK, 457 ns
+
+The pattern takes ngspice's own tolerances again. The same CI run spent about 410 CPU minutes in ngspice's
+analyses (the sum of the analysis times in its logs), with 11 to 16 runs on 8 cores, because each pattern corner
+ran its two halves at once in one run slot. The pattern's halves took 18.1 to 22.2 CPU minutes each there, against
+about 13 with one run a core, and the access bench 9.2 to 12.2 minutes at ss against 3.2 on a quieter machine. The
+halves now run one after the other in their slot, so that no bench runs more ngspice processes than signoff gives
+it slots. The CPU line of ``.ci/run`` printed 0.0 minutes in that run, because ``times`` ran in the subshell of a
+pipe and counted that subshell's children only; it now writes to a file first.
 
 Model and interface block
 -------------------------
@@ -854,3 +910,29 @@ Setup search that stopped at 3 ns
    settled, but the data latch taking a 0 still held 1 when WEN rose. The data latches open only once the WE pin is
    high, and in a write whose WE rises together with its data they needed 3.25 ns. The search now runs up to 8 ns,
    the time for which the latches are open at 50 MHz, and the edge moved from 8 to 9 ns into the run.
+
+Sense amplifier and first cell too close at their abutment
+   The first abutment of the redrawn sense amplifier under the cells failed the kit's Metal2 spacing rule (M2.b) in
+   the column's DRC (``signoff run signoff/column.toml``), between a Metal2 pad of the ISO gates at the top of the
+   sense amplifier and the Metal2 of the first cell above it. The pad was moved away from the cell boundary, and the
+   column's DRC is clean.
+
+Critical charge lost with the compact cell
+   The compact cell's gate nodes carry 1.45 fF of wiring against 4.3 fF on the first drawing, so the 20 um resistor
+   that had given 48.9 fC at fs, 125 C gave 26.3 fC, under the 40 fC stretch row. ``make resistor-sweep`` chose
+   40 um (the section on the resistor sweep), drawn as one serpentine of four 10 um stripes in the same pitch.
+
+Read split lost to trimmed drivers
+   Trimming the decoder and line drivers below the counted sizes saved 4 uW at tt, but at ss, -40 C the wordline
+   opened so late that the bitlines had split by 34 mV at SAE (20 mV with the decoder alone restored) against the
+   100 mV of sense_split. The trims were taken back (the section on the circuits sized to the drawn loads).
+
+Sense enable over its wiring budget
+   The first two rounds of the redrawn sense amplifier left SAE at 7.3 and 6.7 fF and SAEB at 5.8 and 5.5 fF in a
+   column, against 4 and 5 fF, because the tail stood 7.6 um above the SAE line and took it on a long riser. The tail
+   and the enable inverter now sit on the SAE line, which carries 3.99 fF, and SAEB 4.20 fF (``make wiring``).
+
+Pattern stopped at the cold corners by relaxed tolerances
+   ``reltol=3e-3 trtol=14`` was compared with the tight run at tt alone, and in CI it stopped both pattern halves at
+   ss and sf, -40 C, with a time step too small at the bench's clock buffer. ngspice's own tolerances pass there
+   (the section on CI time), and the pattern takes them again.

@@ -303,9 +303,8 @@ def half_deck(name, header, netlist):
         "* tie every node to ground through 1 Tohm, because the floating stack node of an idle flip-flop",
         "* stopped the run at sf, -40 C with a time step too small",
         ".option rshunt=1e12",
-        "* Relax the tolerances, which at tt left every Q sample as the tight run's and took a fifth less CPU time",
-        "* (design notes, CI time).",
-        ".option reltol=3e-3 trtol=14",
+        "* ngspice's own tolerances: relaxed ones stopped both halves at ss and sf, -40 C, with a time step too small",
+        "* at the bench's clock buffer (design notes, CI time)",
         "* sample Q at the end of every cycle, 1 ns before the next edge",
         ".tran 20n {tstop}",
         ".control",
@@ -322,22 +321,18 @@ def half_deck(name, header, netlist):
 
 
 def run_halves(header, netlist, folder, vdd, ngspice="ngspice"):
-    """Run both halves at once, one ngspice each, and add up what their read-back checks count."""
-    running = []
+    """Run the halves one after the other, one ngspice run in the run slot that signoff gives the bench, and add
+    up what their read-back checks count."""
+    totals, minutes = {}, []
     for name in HALVES:
         deck = folder / f"pattern_{name}.sp"
         deck.write_text(half_deck(name, header, netlist))
-        log = (folder / f"pattern_{name}.log").open("w")
         print(f"pattern: started the {name} half", flush=True)
-        try:
-            process = subprocess.Popen([ngspice, "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise ValueError(f"simulator not found: {ngspice}")
-        running.append((name, process, log))
-    totals, minutes = {}, []
-    for name, process, log in running:
-        code = process.wait()
-        log.close()
+        with (folder / f"pattern_{name}.log").open("w") as log:
+            try:
+                code = subprocess.call([ngspice, "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            except FileNotFoundError:
+                raise ValueError(f"simulator not found: {ngspice}")
         text = (folder / f"pattern_{name}.log").read_text(errors="replace")
         if code != 0:
             raise ValueError(f"ngspice exited with {code} on the {name} half (log {folder / f'pattern_{name}.log'})")

@@ -154,17 +154,47 @@ below lies on its side, write driver on the left (`make layout-picture`).
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| bitcell | 32.6 x 9.66 | 315 |
-| precharge | 32.6 x 2.26 | 74 |
-| write driver | 32.6 x 19.95 | 650 |
-| sense amplifier | 32.6 x 30.07 | 981 |
-| column | 32.6 x 206.84 | 6743 |
+| bitcell | 12.0 x 14.6 | 175 |
+| precharge | 12.0 x 3.10 | 37 |
+| write driver | 12.0 x 22.93 | 275 |
+| sense amplifier | 12.0 x 30.93 | 371 |
+| column | 12.0 x 290.56 | 3487 |
 
-Each cell is wide because each of its two resistors is 20 um of rhigh, drawn as two bars end to end across it. The
-16 columns take 0.108 mm2. The decoder, timing block and control latches are not drawn. Placed as a strip of about
-30 um beside the rows and one of about 30 um under the columns, the macro would take about 0.13 mm2, about 500 um2 a
-bit. The kit's smallest SRAM macro with 16-bit words, RM_IHPSG13_1P_256x16_c2_bm_bist, holds 4096 bits in
-236.8 by 118.78 um (0.028 mm2, about 7 um2 a bit), unhardened.
+The cell is mirror-symmetric about its centre line, and each of its two resistors is one rhigh serpentine of four
+10 um stripes (40 um), so both have one shape and orientation. The sense amplifier's input and load pairs are
+crossed between dummies. The 16 columns take 0.056 mm2. The decoder, timing block and control latches are not
+drawn. Placed as a strip of about 30 um beside the rows and one of about 30 um under the columns, the macro would
+take about 0.071 mm2, about 280 um2 a bit. The kit's smallest SRAM macro with 16-bit words,
+RM_IHPSG13_1P_256x16_c2_bm_bist, holds 4096 bits in 236.8 by 118.78 um (0.028 mm2, about 7 um2 a bit),
+unhardened.
+
+The drawn column's wiring, read from the extracted netlists of the last `signoff run signoff/column.toml` by `make
+wiring`, against the architecture's wiring budget:
+
+| Nets | Largest (net) | Wiring (fF) | Budget (fF) | Pair difference | Allowed | Result |
+|---|---|---|---|---|---|---|
+| BL, BLB | bl | 29.30 | 30.0 | 0.2% | 10% | within |
+| SN, SNB | xsa_snb | 7.87 | 8.0 | 3.5% | 5% | within |
+| cell Q, QB | xcell0_qb | 0.84 | none | 3.3% | 10% | within |
+| cell QG, QBG | xcell0_qg | 1.45 | none | 1.2% | 10% | within |
+| data latch LQ, LQB | xwd_lqb | 1.96 | 8.0 | 0.9% | 10% | within |
+| data latch LQG, LQBG | xwd_lqg | 2.69 | none | 3.9% | 10% | within |
+| output latch OQ, OQB | xsa_oqb | 2.62 | 8.0 | 5.0% | 10% | within |
+| output latch OQG, OQBG | xsa_oqbg | 2.95 | none | 2.4% | 10% | within |
+| PCH_N | PCH_N | 1.35 | 4.0 |  |  | within |
+| ISO | ISO | 2.22 | 4.0 |  |  | within |
+| SAE | SAE | 3.99 | 4.0 |  |  | within |
+| WEN | WEN | 3.12 | 4.0 |  |  | within |
+| DLE | DLE | 3.80 | 4.0 |  |  | within |
+| WL, each cell | WL0 | 1.91 | 2.5 |  |  | within |
+| VDDC, each cell | VDDC0 | 2.24 | 2.5 |  |  | within |
+| SAEB | xsa_saeb | 4.20 | 5.0 |  |  | within |
+| DLEN | xwd_dlen | 4.81 | 5.0 |  |  | within |
+| WENN | xwd_wenn | 3.44 | 5.0 |  |  | within |
+| SNX, SNBX | xsa_snx | 3.09 | 5.0 |  |  | within |
+| DB, DT | xwd_db | 1.82 | 5.0 |  |  | within |
+
+The table is that of the CI run of 257963d. `make wiring` fails when a net of the budget is missing from the netlist.
 
 ## Getting started
 
