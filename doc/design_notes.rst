@@ -450,7 +450,8 @@ alone restored (``signoff sim signoff/dawra.toml access --corner ss``). Both kee
 Average power
 -------------
 
-Three attempts on the redrawn column are recorded, each with ``signoff sim signoff/dawra.toml power --corner tt``:
+Three attempts on the redrawn column are recorded, each with ``signoff sim signoff/dawra.toml power --corner tt``,
+and the final circuits in CI:
 
 .. list-table::
    :header-rows: 1
@@ -463,6 +464,8 @@ Three attempts on the redrawn column are recorded, each with ``signoff sim signo
      - 156.6 uW
    * - 40 um resistors from the resistor sweep, with the trims (5c595a3)
      - 172.0 uW
+   * - the same with the trims taken back, the final circuits (CI run of ea059ab)
+     - 173.4 uW
 
 The supply split of the second and third (the power bench with a zero-volt source in each block's supply, in a copy of its
 run folder) shows where the 40 um resistors cost:
@@ -569,6 +572,18 @@ about 13 with one run a core, and the access bench 9.2 to 12.2 minutes at ss aga
 halves now run one after the other in their slot, so that no bench runs more ngspice processes than signoff gives
 it slots. The CPU line of ``.ci/run`` printed 0.0 minutes in that run, because ``times`` ran in the subshell of a
 pipe and counted that subshell's children only; it now writes to a file first.
+
+The CI run of ea059ab, with ngspice's own tolerances and the halves one after the other, passed with function met
+at every corner, in 49 minutes on 8 cores, and printed 352.6 CPU minutes. Its ngspice logs give the pattern 27.8 to
+30.7 CPU minutes a corner (147 in all), the model bench 13.7 to 15.0 a corner (71 in all), the access bench 3.8 to
+4.5 a run (seven runs), the reset bench 4.1 to 4.7 a corner, standby 6.4, power 5.9, write 4.1, the qcrit command
+1.4 to 1.7 a corner and the write margin's 40 samples 7.2. A third attempt ran the pattern with trapezoidal
+integration (``.option method=trap`` in the half decks, ``signoff sim -j 5 signoff/dawra.toml pattern`` at every
+corner in a copy of ea059ab): the checkerboard halves took 10.5 to 12.0 CPU minutes at tt, ss, ff and fs, about a
+fifth less, but the sf half stopped at 337 ns with a time step too small at the bench's clock buffer, so gear
+integration stays. The run stays over the 200 CPU minutes of the architecture's CI time section, and the row
+stands in ``signoff/pending`` with its figure. What is left is the devices: the pattern's 33 cycles a half cost
+about 26 CPU seconds a cycle on the 3,400 MOS of the macro and the bench's kit cells.
 
 Model and interface block
 -------------------------

@@ -219,4 +219,5 @@ redrawing added R24 to R30 (R25 and R29 concern the model and are taken up with 
      - serious
      - One rhigh serpentine a resistor instead of two bars, the pattern's inputs launched at the clock edge through
        kit buffers instead of 22 kit flip-flops, and the CPU figures of each bench measured and kept in the README.
-     - the CPU time that .ci/run prints at its end; CPU minutes of each macro bench in the README
+     - the CPU time that .ci/run prints at its end (352.6 minutes in the CI run of ea059ab, over the 200 of the
+       plan, listed in ``signoff/pending`` as ci_cpu_time); CPU minutes of each macro bench in the README

@@ -44,10 +44,10 @@ sg13_lv devices and the kit's rhigh, and the macro holds no kit cell.
 
 The latches keep what their inputs held before the rising edge, and their outputs follow through the resistor, so
 every input must be stable some time before the edge. The model bench measures this at the pins at every corner:
-4.83 ns at ss, 1.08 V, -40 C for a write whose WE rises with its data, because the data latches open only once WE
+4.63 ns at ss, 1.08 V, -40 C for a write whose WE rises with its data, because the data latches open only once WE
 is high. The latches open about 2 ns after the falling edge, so the inputs should be launched on the falling edge,
 as the interface block below does. The measured hold time is negative, so inputs may change again at a kit
-flip-flop's clock-to-Q after the rising edge. RST_N must rise at least 2.85 ns before a rising edge (ss) for that
+flip-flop's clock-to-Q after the rising edge. RST_N must rise at least 2.84 ns before a rising edge (ss) for that
 edge's access to take place. The table of every corner is in the section on the model.
 
 ## Results
@@ -55,25 +55,26 @@ edge's access to take place. The table of every corner is in the section on the 
 The bitcell, precharge, write driver and sense amplifier are drawn, and every bench of the macro simulates their
 extracted netlists with the decoder, timing block and control latches as schematics. The Source column says so:
 "extracted column" means that the row's circuit is the drawn column with schematic control, and "schematic" only
-where no drawn block takes part. The figures were printed by the CI run of commit 4a35142 on 2026-12-24, `make
-check` with `signoff run` on `signoff/column.toml` (`SIGNOFF PASS`) and `signoff/dawra.toml` (`SIGNOFF OPEN`: every
-failing item stands in `signoff/pending`). A row that is not met stands there with its reason. The crossings in
-`doc/crossings.rst` were run on the schematic, before the column was drawn.
+where no drawn block takes part. The figures were printed by the CI run of commit ea059ab on 2026-12-24, `.ci/run`
+on a clean clone with an empty HOME: `signoff run` on `signoff/column.toml` (`SIGNOFF PASS`) and
+`signoff/dawra.toml` (`SIGNOFF OPEN`: every failing item stands in `signoff/pending`). A row that is not met stands
+there with its reason. The crossings of the specification's ranges are in `doc/crossings.rst` (`make crossings`
+on 257963d, the same circuits and drawing).
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | at least 512 bits | 512 bits | tt | extracted column | met |
 | function | at least 512 bits | 512 bits | every corner | extracted column | met |
-| qcrit | at least 20 fC | 48.9 fC | fs, 125 C | extracted column | met |
-| qcrit_stretch | at least 40 fC | 48.9 fC | fs, 125 C | extracted column | met (stretch) |
-| qcrit_double_exponential | at least 20 fC | 47.0 fC | fs, 125 C | extracted column | met (stretch) |
-| read_access | at most 5 ns | 4.54 ns | ss, 1.08 V, 125 C | extracted column | met |
-| read_access_stretch | at most 3 ns | 4.54 ns | ss, 1.08 V, 125 C | extracted column | missed (stretch), pending |
-| write_time | at most 8 ns | 7.61 ns | ss, 1.08 V, -40 C | extracted column | met |
-| read_snm | at least 100 mV | 110.3 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
-| standby_current | at most 2 uA | 1.949 uA | ff, 1.32 V, 125 C | extracted column | met |
-| average_power | at most 150 uW | 333.3 uW | tt | extracted column | missed, pending |
-| model_agreement | at most 10% | 0.00983% | every corner | model against extracted column | met |
+| qcrit | at least 20 fC | 41.39 fC | fs, 125 C | extracted column | met |
+| qcrit_stretch | at least 40 fC | 41.39 fC | fs, 125 C | extracted column | met (stretch) |
+| qcrit_double_exponential | at least 20 fC | 54.41 fC | fs, 125 C | extracted column | met (stretch) |
+| read_access | at most 5 ns | 3.221 ns | ss, 1.08 V, 125 C | extracted column | met |
+| read_access_stretch | at most 3 ns | 3.221 ns | ss, 1.08 V, 125 C | extracted column | missed (stretch), pending |
+| write_time | at most 8 ns | 7.04 ns | ss, 1.08 V, -40 C | extracted column | met |
+| read_snm | at least 100 mV | 110.87 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
+| standby_current | at most 2 uA | 1.845 uA | ff, 1.32 V, 125 C | extracted column | met |
+| average_power | at most 150 uW | 173.4 uW | tt | extracted column | missed, pending |
+| model_agreement | at most 10% | 0.0109% | ss | model against extracted column | met |
 | logic_bench | no failure | 0 failures | | interface block in Icarus, model | met |
 | logic_reset | no unknown output | 0 outputs | | interface block in Icarus | met |
 | flow_setup_slack | at least 0 ns | 2.118 ns | slow corner, 5% derate | routed interface block | met |
@@ -81,25 +82,37 @@ failing item stands in `signoff/pending`). A row that is not met stands there wi
 | flow_derate | at least 5% | 5% | | flow script | met |
 | flow_route_violations | none | 0 | | routed interface block | met |
 | column_write_read (column) | at least 2 bits | 2 bits | every corner | extracted column alone | met |
-| write_margin (own) | at least 0 ns | 4.64 ns | sf, -40 C, 40 samples | extracted column | met |
-| sa_offset (own) | within 50 mV | 45.4 mV (mean plus 3 sigma) | tt, 40 samples | extracted sense amplifier | met |
-| hold_snm (own) | at least 150 mV | 362.0 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
+| write_margin (own) | at least 0 ns | 4.561 ns | sf, -40 C, 40 samples | extracted column | met |
+| sa_offset (own) | within 50 mV | 42.2 mV (mean plus 3 sigma) | tt, 40 samples | extracted sense amplifier | met |
+| hold_snm (own) | at least 150 mV | 357.54 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
 | reset_write (own) | at least 32 bits | 32 bits | every corner | extracted column | met |
-| sense_split (own) | at least 100 mV | 138.7 mV | ss | extracted column | met |
+| sense_split (own) | at least 100 mV | 154.4 mV | ss | extracted column | met |
 | model_table (own) | no parameter outside the tolerance | 0 | every corner | model bench against the committed table | met |
 | model_check (own) | no miss | 0 | every corner | model's own bench in Icarus | met |
 
-The drawn column moved read access, critical charge, sense split and average power by more than 10% from the
-schematic, and the design notes give each cause. The planted faults are a latch resistor drawn twice as long and a
-sense amplifier pair at minimum length, both in the layout script and the schematics, a sense node track drawn
-beside the sense enable, an n-well drawn short of its tie, which LVS of `signoff/column.toml` catches, and a
-majority voter of the interface block that reads one pair of copies twice, which the logic bench catches. The long
-resistor also moves the model's write time, which the model bench's row model_table sees (design notes). The
-short pair is not caught by the row sa_offset on the drawn column and stands in `signoff/pending` as a listed miss,
-with the design notes' runs that show why. The pattern's two halves took 25.9 to 31.4 CPU minutes each under
-the CI run's load, side by side at every corner, so a corner takes 52 to 61 CPU minutes against the 20 that the
-plan gave the pattern. The model bench took 881 to 967 s of CPU time in its simulators at each corner. The whole CI
-run took 53 minutes on 8 cores.
+The planted faults, each a patch that the run applies to a copy, were all caught in that run: the cell resistor
+drawn 60 um long (write_time 10.06 ns at ss), the sense amplifier's input pair at minimum length (sa_offset
+59.4 mV), a sense node track drawn beside the sense enable on Metal3 (sa_offset -162.2 mV), an n-well drawn short of
+its tie (LVS of `signoff/column.toml`) and a majority voter of the interface block that reads one pair of copies
+twice (logic_bench, 161 failures).
+
+The whole run took 49 minutes on 8 cores, and `.ci/run` printed 352.6 CPU minutes, against the 200 of the
+architecture's CI time section: the run misses that budget and stands in `signoff/pending` with its attempts. The
+CPU minutes of each macro bench at one corner, the analysis times in the run's ngspice logs, were:
+
+| Bench | CPU minutes a corner | Corners |
+|---|---|---|
+| pattern, both halves one after the other | 27.8 to 30.7 | 5 |
+| model bench (whole-macro read and write, critical charge, latch setup, hold and recovery) | 13.7 to 15.0 | 5 |
+| access | 3.8 to 4.5 | 7 runs (ss at both temperatures, and every corner for sense_split) |
+| reset | 4.1 to 4.7 | 5 |
+| standby | 6.4 | 1 |
+| power | 5.9 | 1 |
+| write | 4.1 | 1 |
+| qcrit | 1.4 to 1.7 | 5 |
+| write_margin, 40 samples | 7.2 | 1 |
+
+The pattern alone is 147 CPU minutes of the run, and every bench ran one ngspice process a run slot.
 
 ## Model
 
@@ -120,11 +133,14 @@ on the transistors by the model bench (`make model-table`), each corner at its o
 
 | Corner | Access (ns) | Write (ns) | Critical charge (fC) | Setup (ns) | Hold (ns) | Recovery (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 2.738 | 5.134 | 85.84 | 3.254 | 0 (-1.383) | 2.055 |
-| ss, 1.08 V, -40 C | 4.080 | 7.613 | 98.25 | 4.827 | 0 (-1.774) | 2.849 |
-| ff, 1.32 V, 125 C | 2.178 | 3.697 | 71.45 | 2.123 | 0 (-1.063) | 1.501 |
-| sf, 1.08 V, -40 C | 3.256 | 6.743 | 105.5 | 4.621 | 0 (-1.842) | 2.615 |
-| fs, 1.08 V, 125 C | 3.864 | 5.423 | 48.90 | 2.696 | 0 (-1.184) | 2.003 |
+| tt, 1.2 V, 25 C | 2.028 | 4.86 | 83.14 | 2.984 | 0 (-0.509) | 2.049 |
+| ss, 1.08 V, -40 C | 2.935 | 7.04 | 90.61 | 4.632 | 0 (-0.603) | 2.842 |
+| ff, 1.32 V, 125 C | 1.636 | 3.496 | 69.97 | 1.969 | 0 (-0.563) | 1.496 |
+| sf, 1.08 V, -40 C | 2.443 | 6.526 | 102.1 | 4.462 | 0 (-0.461) | 2.634 |
+| fs, 1.08 V, 125 C | 2.707 | 4.546 | 41.39 | 2.483 | 0 (-1.203) | 2.019 |
+
+The table is the committed one; the model bench in the CI run of ea059ab measured the same figures at every corner
+(model_table 0), with the hold times in parentheses and access errors of 0.0109% or less.
 
 The measured hold time, in parentheses, is negative, and the model takes 0. In CI the model bench measures these
 figures again at every corner, and fails its row model_table when the committed table differs by more than 3% (or
@@ -194,7 +210,7 @@ wiring`, against the architecture's wiring budget:
 | SNX, SNBX | xsa_snx | 3.09 | 5.0 |  |  | within |
 | DB, DT | xwd_db | 1.82 | 5.0 |  |  | within |
 
-The table is that of the CI run of 257963d. `make wiring` fails when a net of the budget is missing from the netlist.
+The table is that of the CI run of ea059ab. `make wiring` fails when a net of the budget is missing from the netlist.
 
 ## Getting started
 
@@ -218,8 +234,11 @@ make check
 
 `make check` draws the column first (`make layout`). `make model-table` runs the model bench at every corner and
 writes `model/dawra_corners.svh` from it. These targets run outside CI: `make leakage` (the standby current of each block alone at ff, 125 C, 1.32 V),
-`make power-split` (average power by supply at tt) and `make crossings` (the shortest benches at the crossings of
-the specification's ranges, recorded in `doc/crossings.rst`).
+`make power-split` (average power by supply at tt), `make crossings` (the shortest benches at the crossings of
+the specification's ranges, recorded in `doc/crossings.rst`), `make wiring` (the drawn column's nets against the
+wiring budget, from the last `signoff run signoff/column.toml`) and `make resistor-sweep` (critical charge and
+write time against the drawn length of the latch resistors, each length drawn and extracted in a copy of the
+project under `build/resistor_sweep/`; `LENGTHS` sets the lengths in um).
 
 ## Layout of the project
 
