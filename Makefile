@@ -44,7 +44,7 @@ wiring:
 	python3 tools/wiring.py build/signoff/column/netlists/column.spice
 
 # critical charge at 125 C and write time at -40 C against the drawn resistor length, outside CI
-LENGTHS ?= 14 17 20 24 28
+LENGTHS ?= 28 32 36 40 44
 resistor-sweep:
 	python3 tools/resistor_sweep.py -j $(JOBS) $(LENGTHS)
 

@@ -187,9 +187,8 @@ class Cell:
         return centres, gates
 
     def gate(self, x, y):
-        """A poly pad with one contact and its Metal1 pad."""
-        self.box("gatpoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        """A poly contact with a Metal1 pad large enough for the least Metal1 area on its own."""
+        self.poly_contact(x, y)
         self.box("metal1", x - 0.15, y - 0.155, x + 0.15, y + 0.155)
 
     def via_stack(self, x, y, top="metal2", stretch=""):
@@ -232,8 +231,7 @@ class Cell:
         half = device.length / 2
         end = device.poly[1] if y > device.top else device.poly[0]
         self.box("gatpoly", x - half, end, x + half, y)
-        self.box("gatpoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.contact(x, y)
+        self.poly_contact(x, y)
         return x
 
     def wire(self, layer, *points, width=None):
@@ -241,13 +239,6 @@ class Cell:
         half = (width or (0.16 if layer == "metal1" else 0.2)) / 2
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-    def via_column(self, x, y, cuts=("via1", "via2", "via3"), long=0.5):
-        """Vias stacked at x, y; the metals between them get pads long in y, for their least area."""
-        for cut in cuts:
-            self.via(cut, x, y)
-        for cut in cuts[:-1]:
-            self.box(METALS[cut][1], x - 0.145, y - long / 2, x + 0.145, y + long / 2)
 
     def tie_bar(self, x, y, length, well):
         """A substrate (ptap) or well (ntap) tie: an active bar from x, centred on y, contacted
@@ -678,7 +669,7 @@ def sense_amp(layout):
     rail1 = cross2 + 0.95
     rail(rail1)
     for x in (1.85, WIDTH - 1.85):
-        cell.via_column(x, rail1)
+        cell.via_stack(x, rail1, "metal4")
     for x in (0.35, 5.6, WIDTH - 1.15):
         cell.tie_bar(x, rail1, 0.8, well=False)
 
@@ -746,7 +737,7 @@ def sense_amp(layout):
         cell.via("via2", at(1.95), saeb_y)
         gate(wn, side, 0, sae_y + 0.1)
         via1(pick(wn, side, 0, "gates"), sae_y + 0.1)
-        cell.via_column(pick(wn, side, 0, "gates"), sae_y + 0.1, ("via1", "via2"))
+        cell.via_stack(pick(wn, side, 0, "gates"), sae_y + 0.1, "metal3")
         gate(ope, side, 0, gate2 - 0.45)
         x = pick(ope, side, 0, "gates")
         via1(x, gate2 - 0.45)
@@ -754,7 +745,7 @@ def sense_amp(layout):
         cell.via("via2", x, sae_y)
         gate(wp, side, 0, gate2)
         via1(pick(wp, side, 0, "gates"), gate2)
-        cell.via_column(pick(wp, side, 0, "gates"), gate2, ("via1", "via2"))
+        cell.via_stack(pick(wp, side, 0, "gates"), gate2, "metal3")
 
         # detector output into the write pull-down, sense node into the write pull-up
         gate(wn, side, 1, gate1 + 0.35)
@@ -781,7 +772,7 @@ def sense_amp(layout):
     cell.box("gatpoly", ep_gate.left, en.poly[1] - 0.05, ep_gate.right, ep_gate.bottom + 0.05)
     cell.poly_contact(tail.gates[0], bar)
     via1(tail.gates[0], bar)
-    cell.via_column(tail.gates[0], bar, ("via1", "via2"))
+    cell.via_stack(tail.gates[0], bar, "metal3")
 
     # inverter output up its shared column to the SAEB line, its stack's foot over to the tail's
     via1(en.columns[0], en.bottom + 0.4)
@@ -808,7 +799,7 @@ def sense_amp(layout):
 
     # supply rail of both p rows, tied to VDD through a Metal3 jog
     rail(rail2)
-    cell.via_column(3.6, rail2, ("via1", "via2"))
+    cell.via_stack(3.6, rail2, "metal3")
     cell.box("metal3", 3.6 - 0.145, rail2 - 0.1, 6.0 + 0.145, rail2 + 0.1)
     cell.via("via3", 6.0, rail2)
     for x in (2.2, WIDTH - 3.0):
@@ -884,7 +875,7 @@ def sense_amp(layout):
     # ground rail under the sense latch
     rail(rail3)
     for x in (2.0, WIDTH - 2.0):
-        cell.via_column(x, rail3)
+        cell.via_stack(x, rail3, "metal4")
     for x in (1.0, WIDTH - 1.8):
         cell.tie_bar(x, rail3, 0.8, well=False)
 
@@ -907,7 +898,7 @@ def sense_amp(layout):
     pull3 = cell.mos("pmos", 0.25, 0.26, 5.15, row3, 2)
     pull4 = cell.mos("pmos", 0.25, 0.26, 5.15, row4, 2)
     m1((6.0, row3 + 0.15), (6.0, row4 + 0.15))
-    cell.via_column(6.0, (row3 + 0.3 + row4) / 2)
+    cell.via_stack(6.0, (row3 + 0.3 + row4) / 2, "metal4")
 
     for (bottom, top_row, height, kind, width, supply_rail, rows) in (
             (lower, upper, 0.5, "nmos", 0.5, rail3, (row1, row2)),
@@ -951,7 +942,7 @@ def sense_amp(layout):
 
     # supply rail and well ties under the pull-ups
     rail(rail4, 2.3, WIDTH - 2.3)
-    cell.via_column(6.0, rail4)
+    cell.via_stack(6.0, rail4, "metal4")
     for x in (2.6, WIDTH - 3.4):
         cell.tie_bar(x, rail4, 0.8, well=True)
 
@@ -965,7 +956,7 @@ def sense_amp(layout):
         x = pick(iso, side, 0, "gates")
         gate(iso, side, 0, row5 + 0.95)
         via1(x, row5 + 0.95)
-        cell.via_column(x, row5 + 0.95, ("via2",))
+        cell.via("via2", x, row5 + 0.95)
         cell.box("metal2", x - 0.145, row5 + 0.7, x + 0.145, row5 + 1.2)
     cell.line("ISO", row5 + 0.95)
     cell.box("nwell", 2.3, rail4 - 0.45, WIDTH - 2.3, row5 + 0.5 + 0.31)
