@@ -33,7 +33,7 @@ sg13_lv devices and the kit's rhigh, and the macro holds no kit cell.
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock. The control and data latches are open while CLK is low, after the wordline has closed, and close at its rising edge. |
+| CLK | in | Clock. The control and data latches are open while CLK is low, after the wordline has closed, and close at its rising edge. For standby, stop the clock low after a cycle with CE low. A clock stopped high after a read keeps the sense amplifiers enabled and the precharge off, and is not standby. |
 | CE | in | Chip enable, active high. With CE low the bitlines stay precharged and Q holds. |
 | WE | in | Write enable, active high. It also opens the data latches while CLK is low. |
 | A[3:0] | in | Word address. |
@@ -72,7 +72,7 @@ on 257963d, the same circuits and drawing).
 | read_access_stretch | at most 3 ns | 3.221 ns | ss, 1.08 V, 125 C | extracted column | missed (stretch), pending |
 | write_time | at most 8 ns | 7.04 ns | ss, 1.08 V, -40 C | extracted column | met |
 | read_snm | at least 100 mV | 110.87 mV | ff, 1.08 V, 125 C, 40 samples | extracted bitcell | met |
-| standby_current | at most 2 uA | 1.845 uA | ff, 1.32 V, 125 C | extracted column | met |
+| standby_current | at most 2 uA | 1.845 uA | ff, 1.32 V, 125 C, clock stopped low after a cycle with CE low | extracted column | met |
 | average_power | at most 150 uW | 173.4 uW | tt | extracted column | missed, pending |
 | model_agreement | at most 10% | 0.0109% | ss | model against extracted column | met |
 | logic_bench | no failure | 0 failures | | interface block in Icarus, model | met |
