@@ -951,3 +951,15 @@ Pattern stopped at the cold corners by relaxed tolerances
    ``reltol=3e-3 trtol=14`` was compared with the tight run at tt alone, and in CI it stopped both pattern halves at
    ss and sf, -40 C, with a time step too small at the bench's clock buffer. ngspice's own tolerances pass there
    (the section on CI time), and the pattern takes them again.
+
+Model bench over its time-out
+   The CI run of 41d7307, with the circuits of ea059ab, failed the rows model_agreement, model_table and model_check:
+   the model bench at tt had not finished after signoff's default 30 minutes, at its latch recovery search. Every
+   bench of that run took 1.4 to 3.3 times the CPU time of the run of ea059ab (the analysis times in the ngspice
+   logs, range against range: write margin 10.0 CPU minutes against 7.2, pattern 51.3 to 53.5 a corner against
+   27.8 to 30.7, access 7.3 to 11.4 a run against 3.8 to 4.5, reset 11.2 to 13.4 against 4.1 to 4.7, standby 16.3
+   against 6.4), and the model bench took 24 to 27 minutes (its files' times) at the other four corners against
+   13.7 to 15.0. The run took 87 minutes on 8 cores and printed 637.0 CPU minutes. The run's order and the
+   machine's load from outside it were not traced. The model bench now has 60 minutes and the pattern, which used 51
+   to 54 of its 60, has 90. The cost of both benches is not mended and stands in ``signoff/pending`` as
+   ci_cpu_time.

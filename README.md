@@ -114,6 +114,10 @@ CPU minutes of each macro bench at one corner, the analysis times in the run's n
 
 The pattern alone is 147 CPU minutes of the run, and every bench ran one ngspice process a run slot.
 
+The CI run of 41d7307, with the same circuits, took 87 minutes on 8 cores and printed 637.0 CPU minutes, each bench
+taking 1.4 to 3.3 times as long as in the run above. Its model bench at tt ran past signoff's default time-out of 30
+minutes, so the model bench now has 60 and the pattern 90 (the design notes' design failures).
+
 ## Model
 
 `model/dawra.sv` is a timed SystemVerilog model of the macro for your chip's simulations, with the macro's ports
