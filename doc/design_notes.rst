@@ -963,3 +963,10 @@ Model bench over its time-out
    machine's load from outside it were not traced. The model bench now has 60 minutes and the pattern, which used 51
    to 54 of its 60, has 90. The cost of both benches is not mended and stands in ``signoff/pending`` as
    ci_cpu_time.
+
+Metal1 too close beside wide lines
+   The sense amplifier drew the two Metal1 crossings of the output latch's gate nodes 0.32 um wide and 0.18 um apart
+   over 2.2 um, and each dummy pair's gate tie 0.32 um wide and 0.19 um under the bar of its comb over more than
+   1 um. The kit's rule M1.e asks for 0.22 um beside a Metal1 line wider than 0.3 um over a run of more than 1 um.
+   The crossings are now 0.28 um wide and the gate ties 0.26 um, each 0.22 um from its neighbour; the cell's height
+   and every device stay where they were.

@@ -653,14 +653,15 @@ def sense_amp(layout):
     (oq_end, oqbg_end), (oqg_end, oqb_end) = ends
 
     # gate nodes cross over to the other half below the output latch
+    # The two crossings are 0.28 um wide, so that they keep 0.22 um apart over their 2.2 um of parallel run.
     cross = top + 0.95
     cross2 = cross + 0.5
-    m1(oqg_end, (oqg_end[0], cross), (2.45, cross))
+    cell.wire("metal1", oqg_end, (oqg_end[0], cross), (2.45, cross), width=0.28)
     via1(2.45, cross)
     via1(*oqbg_end)
     m2(oqbg_end, (oqbg_end[0], cross2))
     via1(oqbg_end[0], cross2)
-    m1((oqbg_end[0], cross2), (WIDTH - 2.45, cross2))
+    cell.wire("metal1", (oqbg_end[0], cross2), (WIDTH - 2.45, cross2), width=0.28)
     via1(WIDTH - 2.45, cross2)
     via1(*oq_end)
     via1(*oqb_end)
@@ -937,7 +938,8 @@ def sense_amp(layout):
             gate_x = dummies[0].gates[0]
             cell.box("gatpoly", gate_x - 0.13, dummies[0].poly[1], gate_x + 0.13, dummies[1].poly[0])
             cell.gate_poly(dummies[0], 0, first - 0.35)
-            m1((gate_x, first - 0.35), (comb, first - 0.35))
+            # 0.26 um wide, to keep 0.22 um from the comb's bar above it over their run of more than 1 um.
+            cell.wire("metal1", (gate_x, first - 0.35), (comb, first - 0.35), width=0.26)
             m1((comb, supply_rail), (comb, second + 0.15))
 
     # supply rail and well ties under the pull-ups
