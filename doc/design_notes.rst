@@ -284,7 +284,7 @@ devices of the output latch sit on one short SAE line, and TAIL runs up the cent
 
 The first drawing, at 32.6 um pitch with a Metal3 track for each net across each band, carried 63 and 37 fF on BL
 and BLB and 19 fF of DLE in each column. ``make wiring`` prints the redrawn column's nets against the wiring budget
-(the extracted netlists of ``signoff run signoff/column.toml`` in the CI run of 257963d):
+(the extracted netlists of ``signoff run signoff/column.toml`` on 29e7437):
 
 .. list-table::
    :header-rows: 1
@@ -306,19 +306,19 @@ and BLB and 19 fF of DLE in each column. ``make wiring`` prints the redrawn colu
      - pairs within 10%
      - 3.3% and 1.2%
    * - LQ, LQB and OQ, OQB
-     - 1.96 and 2.62 fF
+     - 1.96 and 2.61 fF
      - 8 fF, 10%
-     - 0.9% and 5.0%
+     - 0.9% and 5.1%
    * - LQG, LQBG and OQG, OQBG
-     - 2.69 and 2.95 fF
+     - 2.69 and 2.82 fF
      - pairs within 10%
-     - 3.9% and 2.4%
+     - 3.9% and 2.6%
    * - PCH_N, ISO, SAE, WEN, DLE
      - 1.35, 2.22, 3.99, 3.12, 3.80 fF
      - 4 fF
      -
    * - WL, VDDC in one cell
-     - 1.90, 2.24 fF
+     - 1.91, 2.24 fF
      - 2.5 fF
      -
    * - SAEB, DLEN, WENN, SNX, DB

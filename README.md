@@ -194,13 +194,13 @@ wiring`, against the architecture's wiring budget:
 | Nets | Largest (net) | Wiring (fF) | Budget (fF) | Pair difference | Allowed | Result |
 |---|---|---|---|---|---|---|
 | BL, BLB | bl | 29.30 | 30.0 | 0.2% | 10% | within |
-| SN, SNB | xsa_snb | 7.87 | 8.0 | 3.5% | 5% | within |
+| SN, SNB | xsa_snb | 7.86 | 8.0 | 3.5% | 5% | within |
 | cell Q, QB | xcell0_qb | 0.84 | none | 3.3% | 10% | within |
 | cell QG, QBG | xcell0_qg | 1.45 | none | 1.2% | 10% | within |
 | data latch LQ, LQB | xwd_lqb | 1.96 | 8.0 | 0.9% | 10% | within |
 | data latch LQG, LQBG | xwd_lqg | 2.69 | none | 3.9% | 10% | within |
-| output latch OQ, OQB | xsa_oqb | 2.62 | 8.0 | 5.0% | 10% | within |
-| output latch OQG, OQBG | xsa_oqbg | 2.95 | none | 2.4% | 10% | within |
+| output latch OQ, OQB | xsa_oqb | 2.61 | 8.0 | 5.1% | 10% | within |
+| output latch OQG, OQBG | xsa_oqbg | 2.82 | none | 2.6% | 10% | within |
 | PCH_N | PCH_N | 1.35 | 4.0 |  |  | within |
 | ISO | ISO | 2.22 | 4.0 |  |  | within |
 | SAE | SAE | 3.99 | 4.0 |  |  | within |
@@ -214,7 +214,8 @@ wiring`, against the architecture's wiring budget:
 | SNX, SNBX | xsa_snx | 3.09 | 5.0 |  |  | within |
 | DB, DT | xwd_db | 1.82 | 5.0 |  |  | within |
 
-The table is that of the CI run of ea059ab. `make wiring` fails when a net of the budget is missing from the netlist.
+The table is from `signoff run signoff/column.toml` on 29e7437, read by `make wiring`. `make wiring` fails when a net
+of the budget is missing from the netlist.
 
 ## Getting started
 
